@@ -1,0 +1,67 @@
+* share: charge-sharing signal of a full and an empty cell, sampled when ctrl's own SEN rises
+* The whole bank (gelram_bank: ctrl, row decoder, wordline, replica and EQV drivers, SAN/SAP
+* drivers, 16 columns each with gelram_colwire beside it) opens row 0, a true row. Its cells start
+* full (VARY) in even columns and empty (0 V) in odd columns; every other cell holds VBLEQ.
+* The signal is |BL - BLB| of each column at the instant SEN crosses VARY/2 (design review R12:
+* the wordline kick is in it; case 2 of the second review: SEN is the circuit's own, not a typed time).
+* Prints signal_mv (the smaller polarity, worst column), signal_full_mv, signal_empty_mv, t_sen_ns.
+.include spice/gelram_column.sp
+.include spice/gelram_bank.sp
+VARY vary 0 {vdd}
+VPP vpp 0 {vpp}
+VBLEQ vbleq 0 {vdd/2}
+* row 0 (RA = 0), no column access, LIO precharged
+VROW rowen 0 PWL(0 0 5n 0 5.1n {vdd})
+XB vary vpp 0 vbleq 0 0 0 0 rowen 0 0 0 0 0 0 0 0 0 0 dr0 dr1 dr2 dr3 gelram_bank
+* known start: control latch closed (no wordline up), cells of row 0 written full / empty
+.ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd}
++ v(xb.xcol0.xc0.sn)={vdd} v(xb.xcol1.xc0.sn)=0 v(xb.xcol2.xc0.sn)={vdd} v(xb.xcol3.xc0.sn)=0
++ v(xb.xcol4.xc0.sn)={vdd} v(xb.xcol5.xc0.sn)=0 v(xb.xcol6.xc0.sn)={vdd} v(xb.xcol7.xc0.sn)=0
++ v(xb.xcol8.xc0.sn)={vdd} v(xb.xcol9.xc0.sn)=0 v(xb.xcol10.xc0.sn)={vdd} v(xb.xcol11.xc0.sn)=0
++ v(xb.xcol12.xc0.sn)={vdd} v(xb.xcol13.xc0.sn)=0 v(xb.xcol14.xc0.sn)={vdd} v(xb.xcol15.xc0.sn)=0
+* KLU for speed on ~1000 devices; rshunt 1e14 (12 fA a node) lets the operating point solve the
+* isolated storage nodes, which otherwise leave the matrix near-singular
+.options method=gear reltol=1e-4 klu rshunt=1e14
+.save v(vary) v(xb.sen) v(xb.wl0) v(rowen)
++ v(xb.bl0) v(xb.blb0) v(xb.bl1) v(xb.blb1) v(xb.bl2) v(xb.blb2) v(xb.bl3) v(xb.blb3)
++ v(xb.bl4) v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7)
++ v(xb.bl8) v(xb.blb8) v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11)
++ v(xb.bl12) v(xb.blb12) v(xb.bl13) v(xb.blb13) v(xb.bl14) v(xb.blb14) v(xb.bl15) v(xb.blb15)
+.control
+tran 10p 25n
+meas tran vd avg v(vary) from=0 to=1n
+let vh = vd/2
+meas tran t_act when v(rowen)=$&vh rise=1
+meas tran t_sen when v(xb.sen)=$&vh rise=1
+let sfull = 10
+let sempty = 10
+foreach c 0 2 4 6 8 10 12 14
+  meas tran split find v(xb.bl$c) at=$&t_sen
+  meas tran splitb find v(xb.blb$c) at=$&t_sen
+  let s = split - splitb
+  if s < sfull
+    let sfull = s
+  end
+end
+foreach c 1 3 5 7 9 11 13 15
+  meas tran split find v(xb.bl$c) at=$&t_sen
+  meas tran splitb find v(xb.blb$c) at=$&t_sen
+  let s = splitb - split
+  if s < sempty
+    let sempty = s
+  end
+end
+let signal_full_mv = sfull * 1000
+let signal_empty_mv = sempty * 1000
+let signal_mv = signal_full_mv
+if signal_empty_mv < signal_mv
+  let signal_mv = signal_empty_mv
+end
+let t_sen_ns = (t_sen - t_act) * 1e9
+echo "signal_mv = $&signal_mv"
+echo "signal_full_mv = $&signal_full_mv"
+echo "signal_empty_mv = $&signal_empty_mv"
+echo "t_sen_ns = $&t_sen_ns"
+rusage time
+.endc
+.end

@@ -1,0 +1,158 @@
+* shifter: one gelram_wldrv into a wordline (16 gelram_cell + 20 fF of wire), IN up and down once
+*
+* Prints: t_rise_ns, t_fall_ns (IN 50% to OUT 50%), e_rise_ns, e_fall_ns (OUT 10-90% edges),
+* q_flip_fc (VPP charge of one up-and-down flip pair less the charge that the load took,
+* Q_load = C_load x VPP), i_vpp_static_na (VPP current with IN held low and with IN held high,
+* averaged late in each hold; the larger magnitude), hv_vgs_max (largest |Vgs| of any HV device
+* in the driver, from its node voltages). Every measure is checked; a missing one stops the run
+* with exit code 1.
+*
+* Timeline: IN low to 10 ns, high 10-110 ns, low 110-210 ns. Flip windows 9-40 ns and 109-140 ns;
+* static windows 80-110 ns (IN high) and 180-210 ns (IN low).
+
+.param vary={vdd}
+VARY vary 0 {vdd}
+VPP vpp 0 {vpp}
+VIN in 0 PWL(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0)
+
+Xdrv in out vary vpp 0 gelram_wldrv
+* load current sense (0 V): the charge that enters the wordline on the rise is Q_load
+VSENSE out wl 0
+XC0 0 wl 0 gelram_cell
+XC1 0 wl 0 gelram_cell
+XC2 0 wl 0 gelram_cell
+XC3 0 wl 0 gelram_cell
+XC4 0 wl 0 gelram_cell
+XC5 0 wl 0 gelram_cell
+XC6 0 wl 0 gelram_cell
+XC7 0 wl 0 gelram_cell
+XC8 0 wl 0 gelram_cell
+XC9 0 wl 0 gelram_cell
+XC10 0 wl 0 gelram_cell
+XC11 0 wl 0 gelram_cell
+XC12 0 wl 0 gelram_cell
+XC13 0 wl 0 gelram_cell
+XC14 0 wl 0 gelram_cell
+XC15 0 wl 0 gelram_cell
+* wordline wire, estimate
+CWIRE wl 0 20f
+
+.option method=gear reltol=1e-4
+.save v(in) v(out) v(vpp) v(vary) i(VPP) i(VSENSE)
++ v(xdrv.inb) v(xdrv.a) v(xdrv.b) v(xdrv.am) v(xdrv.bm) v(xdrv.a1) v(xdrv.a2) v(xdrv.a3)
++ v(xdrv.b1) v(xdrv.b2) v(xdrv.b3)
+
+.control
+tran 10p 210n
+* sentinels: a measure that fails keeps its old value, so a sentinel left in place means failure
+let t_r = -1e30
+let t_f = -1e30
+let e_r = -1e30
+let e_f = -1e30
+let q_up = -1e30
+let q_dn = -1e30
+let q_load = -1e30
+let i_hi = -1e30
+let i_lo = -1e30
+let vh = v(vpp)[0]/2
+let vlo = v(vpp)[0]*0.1
+let vhi = v(vpp)[0]*0.9
+let vin = v(vary)[0]/2
+meas tran t_r TRIG v(in) VAL=vin RISE=1 TARG v(out) VAL=vh RISE=1
+meas tran t_f TRIG v(in) VAL=vin FALL=1 TARG v(out) VAL=vh FALL=1
+meas tran e_r TRIG v(out) VAL=vlo RISE=1 TARG v(out) VAL=vhi RISE=1
+meas tran e_f TRIG v(out) VAL=vhi FALL=1 TARG v(out) VAL=vlo FALL=1
+let ivpp = -i(VPP)
+meas tran q_up INTEG ivpp FROM=9n TO=40n
+meas tran q_dn INTEG ivpp FROM=109n TO=140n
+meas tran q_load INTEG i(VSENSE) FROM=9n TO=40n
+meas tran i_hi AVG ivpp FROM=80n TO=110n
+meas tran i_lo AVG ivpp FROM=180n TO=210n
+let bad = 0
+if t_r < -1e29
+  let bad = bad + 1
+end
+if t_f < -1e29
+  let bad = bad + 1
+end
+if e_r < -1e29
+  let bad = bad + 1
+end
+if e_f < -1e29
+  let bad = bad + 1
+end
+if q_up < -1e29
+  let bad = bad + 1
+end
+if q_dn < -1e29
+  let bad = bad + 1
+end
+if q_load < -1e29
+  let bad = bad + 1
+end
+if i_hi < -1e29
+  let bad = bad + 1
+end
+if i_lo < -1e29
+  let bad = bad + 1
+end
+if bad > 0
+  echo "shifter: $&bad measure(s) failed"
+  quit 1
+end
+* the output must also have reached the rails: within 5% of VPP high and of 0 low
+meas tran vout_hi FIND v(out) AT=100n
+meas tran vout_lo FIND v(out) AT=200n
+if vout_hi < v(vpp)[0]*0.95
+  echo "shifter: OUT did not reach VPP"
+  quit 1
+end
+if vout_lo > v(vpp)[0]*0.05
+  echo "shifter: OUT did not return to 0"
+  quit 1
+end
+let t_rise_ns = t_r*1e9
+let t_fall_ns = t_f*1e9
+let e_rise_ns = e_r*1e9
+let e_fall_ns = e_f*1e9
+let q_flip_fc = (q_up + q_dn - q_load)*1e15
+let q_load_fc = q_load*1e15
+let ihi_na = abs(i_hi)*1e9
+let ilo_na = abs(i_lo)*1e9
+let i_vpp_static_na = ihi_na
+if ilo_na > ihi_na
+  let i_vpp_static_na = ilo_na
+end
+* |Vgs| of every HV device in the driver: NMOS sources at 0, PMOS sources at VPP, except the two
+* boost devices PAB (gate B, source AM) and PBB (gate A, source BM); NA/NB gates are IN and INB.
+* max(a, b) is written (a + b + |a - b|)/2. Nodes that ring below 0 count (gate overstress).
+let vp = v(vpp)
+let vgs_n = vecmax(v(xdrv.a))
+let vgs_n = (vecmax(v(xdrv.b)) + vgs_n + abs(vecmax(v(xdrv.b)) - vgs_n))/2
+let vgs_n = (vecmax(v(xdrv.a1)) + vgs_n + abs(vecmax(v(xdrv.a1)) - vgs_n))/2
+let vgs_n = (vecmax(v(xdrv.a2)) + vgs_n + abs(vecmax(v(xdrv.a2)) - vgs_n))/2
+let vgs_n = (vecmax(v(xdrv.b1)) + vgs_n + abs(vecmax(v(xdrv.b1)) - vgs_n))/2
+let vgs_n = (vecmax(v(xdrv.b2)) + vgs_n + abs(vecmax(v(xdrv.b2)) - vgs_n))/2
+let vgs_n = (vecmax(v(in)) + vgs_n + abs(vecmax(v(in)) - vgs_n))/2
+let vgs_n = (vecmax(v(xdrv.inb)) + vgs_n + abs(vecmax(v(xdrv.inb)) - vgs_n))/2
+let vgs_p = vecmax(vp - v(xdrv.a))
+let vgs_p = (vecmax(vp - v(xdrv.b)) + vgs_p + abs(vecmax(vp - v(xdrv.b)) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(xdrv.a1)) + vgs_p + abs(vecmax(vp - v(xdrv.a1)) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(xdrv.a2)) + vgs_p + abs(vecmax(vp - v(xdrv.a2)) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(xdrv.a3)) + vgs_p + abs(vecmax(vp - v(xdrv.a3)) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(xdrv.b1)) + vgs_p + abs(vecmax(vp - v(xdrv.b1)) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(xdrv.b2)) + vgs_p + abs(vecmax(vp - v(xdrv.b2)) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(xdrv.b3)) + vgs_p + abs(vecmax(vp - v(xdrv.b3)) - vgs_p))/2
+let vgs_p = (vecmax(abs(v(xdrv.b) - v(xdrv.am))) + vgs_p + abs(vecmax(abs(v(xdrv.b) - v(xdrv.am))) - vgs_p))/2
+let vgs_p = (vecmax(abs(v(xdrv.a) - v(xdrv.bm))) + vgs_p + abs(vecmax(abs(v(xdrv.a) - v(xdrv.bm))) - vgs_p))/2
+let hv_vgs_max = (vgs_n + vgs_p + abs(vgs_n - vgs_p))/2
+echo "t_rise_ns = $&t_rise_ns"
+echo "t_fall_ns = $&t_fall_ns"
+echo "e_rise_ns = $&e_rise_ns"
+echo "e_fall_ns = $&e_fall_ns"
+echo "q_flip_fc = $&q_flip_fc"
+echo "q_load_fc = $&q_load_fc"
+echo "i_vpp_static_na = $&i_vpp_static_na"
+echo "hv_vgs_max = $&hv_vgs_max"
+.endc
+.end
