@@ -2,27 +2,28 @@
 // gelram_pattern_host: the command host of the GELRAM pattern bench, run inside ngspice through
 // d_cosim (Icarus, simulation="ivlng"). It holds the sequencer rtl/gelram_seq.sv, makes its reset
 // and gated clock, and runs a fixed script of the protocol; the analog bank closes the loop
-// through DR. One input vector and one output vector (the d_cosim port-order rule).
+// through DR. One input vector and two output vectors, each at most 32 bits: ngspice 45's Icarus
+// shim (ivlng) moves one 32-bit VPI word a port, so a wider port is garbled and stalls the run.
+// Icarus keeps declaration order, so the d_cosim node lists are: inputs [din4 .. din0], outputs
+// [dout14 .. dout0 dstat29 .. dstat0] (each port's MSB first, ports in declaration order).
 //
 // din[0]    CLK0, free running 50 MHz from ngspice
 // din[4:1]  DR[3:0], read data from the bank's io latches
 //
-// dout bit map (bit: signal)
-//   [3:0]   BRA[3:0]        latched row address          \
-//   [4]     ROWEN                                          |
-//   [8:5]   CSL[3:0]                                       |  to the analog bank
-//   [9]     LPRE_N                                         |
-//   [10]    WE                                             |
-//   [14:11] DW[3:0]                                       /
-//   [15]    CLK             gated clock the sequencer sees
-//   [16]    IDLE
-//   [17]    REFUSED
-//   [18]    WPASS           one CLK0 cycle, from 2 cycles after the PRE ending each write pass
-//   [19]    DONE            high from the end of the script on
-//   [27:20] bits_read[7:0]  4 a read word: 128 at the end
-//   [35:28] bits_wrong[7:0] bits of DOUT differing from the expected word
-//   [36]    ref_busy_refused    1 if the RD issued during a REF was refused
-//   [44:37] refused_unexpected[7:0]  REFUSED pulses on steps the script expected accepted
+// dout (to the analog bank)          dstat (to the bench's checks)
+//   [3:0]   BRA[3:0]                   [0]     CLK, the gated clock the sequencer sees
+//   [4]     ROWEN                      [1]     IDLE
+//   [8:5]   CSL[3:0]                   [2]     REFUSED
+//   [9]     LPRE_N                     [3]     WPASS: one CLK0 cycle, from 2 cycles after the
+//   [10]    WE                                 PRE that ends each write pass
+//   [14:11] DW[3:0]                    [4]     DONE: high from the end of the script on
+//                                      [12:5]  bits_read[7:0]: 4 a read word, 128 at the end
+//                                      [20:13] bits_wrong[7:0]: DOUT bits differing from the
+//                                              expected word
+//                                      [21]    ref_busy_refused: the RD issued during a REF
+//                                              was refused
+//                                      [29:22] refused_unexpected[7:0]: REFUSED pulses on steps
+//                                              the script expected accepted
 //
 // Script (one sequencer edge a step; inputs change on the falling CLK0 edge, half a cycle before
 // the edge that samples them; REFUSED and DOUT are read on the falling edge after):
@@ -39,7 +40,8 @@
 // behavioural bank); the analog run must cover it (tran to 4.4 us or more).
 module gelram_pattern_host (
   input  wire [4:0]  din,
-  output wire [44:0] dout
+  output wire [14:0] dout,
+  output wire [29:0] dstat
 );
   wire       clk0 = din[0];
   wire [3:0] DR   = din[4:1];
@@ -75,9 +77,9 @@ module gelram_pattern_host (
   reg       WPASS = 1'b0, DONE = 1'b0, ref_busy_refused = 1'b0;
   reg [7:0] bits_read = 8'd0, bits_wrong = 8'd0, refused_unexpected = 8'd0;
 
-  assign dout = {refused_unexpected, ref_busy_refused, bits_wrong, bits_read,
-                 DONE, WPASS, REFUSED, IDLE, CLK,
-                 DW, WE, LPRE_N, CSL, ROWEN, BRA};
+  assign dout  = {DW, WE, LPRE_N, CSL, ROWEN, BRA};
+  assign dstat = {refused_unexpected, ref_busy_refused, bits_wrong, bits_read,
+                  DONE, WPASS, REFUSED, IDLE, CLK};
 
   // ---- script -----------------------------------------------------------------------------
   localparam C_NOP = 3'd0, C_ACT = 3'd1, C_RD = 3'd2, C_WR = 3'd3, C_PRE = 3'd4, C_REF = 3'd5;

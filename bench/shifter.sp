@@ -39,8 +39,7 @@ CWIRE wl 0 20f
 
 .option method=gear reltol=1e-4
 .save v(in) v(out) v(vpp) v(vary) i(VPP) i(VSENSE)
-+ v(xdrv.inb) v(xdrv.a) v(xdrv.b) v(xdrv.am) v(xdrv.bm) v(xdrv.a1) v(xdrv.a2) v(xdrv.a3)
-+ v(xdrv.b1) v(xdrv.b2) v(xdrv.b3)
++ v(xdrv.inb) v(xdrv.inn) v(xdrv.a) v(xdrv.b) v(xdrv.am) v(xdrv.bm) v(xdrv.x)
 
 .control
 tran 10p 210n
@@ -123,26 +122,20 @@ let i_vpp_static_na = ihi_na
 if ilo_na > ihi_na
   let i_vpp_static_na = ilo_na
 end
-* |Vgs| of every HV device in the driver: NMOS sources at 0, PMOS sources at VPP, except the two
-* boost devices PAB (gate B, source AM) and PBB (gate A, source BM); NA/NB gates are IN and INB.
-* max(a, b) is written (a + b + |a - b|)/2. Nodes that ring below 0 count (gate overstress).
+* |Vgs| of every HV device in the driver, from its node voltages. NMOS (source at 0): ON (gate
+* A), IXN (gate OUT), NA (gate INN), NB (gate INB). PMOS with source at VPP: PA (gate B), PB and
+* OP (gate A), PAE (gate X), PBE and IXP (gate OUT). The boost devices PAB (gate B, source AM) and
+* PBB (gate A, source BM) use their sources. max(a, b) is written (a + b + |a - b|)/2. Nodes that
+* ring below 0 count (gate overstress).
 let vp = v(vpp)
 let vgs_n = vecmax(v(xdrv.a))
-let vgs_n = (vecmax(v(xdrv.b)) + vgs_n + abs(vecmax(v(xdrv.b)) - vgs_n))/2
-let vgs_n = (vecmax(v(xdrv.a1)) + vgs_n + abs(vecmax(v(xdrv.a1)) - vgs_n))/2
-let vgs_n = (vecmax(v(xdrv.a2)) + vgs_n + abs(vecmax(v(xdrv.a2)) - vgs_n))/2
-let vgs_n = (vecmax(v(xdrv.b1)) + vgs_n + abs(vecmax(v(xdrv.b1)) - vgs_n))/2
-let vgs_n = (vecmax(v(xdrv.b2)) + vgs_n + abs(vecmax(v(xdrv.b2)) - vgs_n))/2
-let vgs_n = (vecmax(v(in)) + vgs_n + abs(vecmax(v(in)) - vgs_n))/2
+let vgs_n = (vecmax(v(out)) + vgs_n + abs(vecmax(v(out)) - vgs_n))/2
+let vgs_n = (vecmax(v(xdrv.inn)) + vgs_n + abs(vecmax(v(xdrv.inn)) - vgs_n))/2
 let vgs_n = (vecmax(v(xdrv.inb)) + vgs_n + abs(vecmax(v(xdrv.inb)) - vgs_n))/2
 let vgs_p = vecmax(vp - v(xdrv.a))
 let vgs_p = (vecmax(vp - v(xdrv.b)) + vgs_p + abs(vecmax(vp - v(xdrv.b)) - vgs_p))/2
-let vgs_p = (vecmax(vp - v(xdrv.a1)) + vgs_p + abs(vecmax(vp - v(xdrv.a1)) - vgs_p))/2
-let vgs_p = (vecmax(vp - v(xdrv.a2)) + vgs_p + abs(vecmax(vp - v(xdrv.a2)) - vgs_p))/2
-let vgs_p = (vecmax(vp - v(xdrv.a3)) + vgs_p + abs(vecmax(vp - v(xdrv.a3)) - vgs_p))/2
-let vgs_p = (vecmax(vp - v(xdrv.b1)) + vgs_p + abs(vecmax(vp - v(xdrv.b1)) - vgs_p))/2
-let vgs_p = (vecmax(vp - v(xdrv.b2)) + vgs_p + abs(vecmax(vp - v(xdrv.b2)) - vgs_p))/2
-let vgs_p = (vecmax(vp - v(xdrv.b3)) + vgs_p + abs(vecmax(vp - v(xdrv.b3)) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(xdrv.x)) + vgs_p + abs(vecmax(vp - v(xdrv.x)) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(out)) + vgs_p + abs(vecmax(vp - v(out)) - vgs_p))/2
 let vgs_p = (vecmax(abs(v(xdrv.b) - v(xdrv.am))) + vgs_p + abs(vecmax(abs(v(xdrv.b) - v(xdrv.am))) - vgs_p))/2
 let vgs_p = (vecmax(abs(v(xdrv.a) - v(xdrv.bm))) + vgs_p + abs(vecmax(abs(v(xdrv.a) - v(xdrv.bm))) - vgs_p))/2
 let hv_vgs_max = (vgs_n + vgs_p + abs(vgs_n - vgs_p))/2

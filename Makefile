@@ -1,0 +1,59 @@
+# GELRAM: 256-bit 1T1C embedded DRAM bank on IHP SG13G2.
+# make all    build everything the benches need (generated netlists, logic, co-simulation)
+# make demo   the bank writes and reads checkerboard and inverse at typical (one bench, one corner)
+# make test   what CI runs: build, then `signoff run` whole on every configuration in signoff/
+# make tables the sizing tables (gm/ID, delay, leakage) from ngspice sweeps, into tools/tables/
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
+STDCELL   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_RTL   = rtl/gelram_seq.sv rtl/gelram_cg.sv
+CONFIGS   = $(wildcard signoff/*.toml)
+RUNS      = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all logic cosim netlists check-generated demo test tables clean
+
+all: netlists logic cosim
+
+# hand-written generators of the two repetitive netlists; the committed files must equal their output
+netlists: spice/gelram_ctrl.sp spice/gelram_bank.sp
+spice/gelram_ctrl.sp: tools/gen_ctrl.py
+	python3 tools/gen_ctrl.py $@
+spice/gelram_bank.sp: tools/gen_bank.py
+	python3 tools/gen_bank.py $@
+
+check-generated:
+	mkdir -p build/gen
+	python3 tools/gen_ctrl.py build/gen/gelram_ctrl.sp
+	python3 tools/gen_bank.py build/gen/gelram_bank.sp
+	cmp build/gen/gelram_ctrl.sp spice/gelram_ctrl.sp
+	cmp build/gen/gelram_bank.sp spice/gelram_bank.sp
+
+# the sequencer synthesized to the kit's standard cells, as a SPICE subcircuit (design review R11)
+logic: build/logic/gelram_seq.sp
+build/logic/gelram_seq.sp: $(SEQ_RTL) flow/synth.ys tools/v2spice.py
+	mkdir -p build/logic
+	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/sg13g2_stdcell_typ.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s flow/synth.ys
+	python3 tools/v2spice.py build/logic/gelram_seq_syn.v $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# the command hosts that run the RTL sequencer inside ngspice (d_cosim, Icarus)
+cosim: build/cosim/pattern_host.vvp build/cosim/wlsense_host.vvp
+build/cosim/%_host.vvp: bench/%_host.sv $(SEQ_RTL)
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+demo: all
+	signoff sim signoff/gelram.toml pattern --corner tt
+
+test: all check-generated
+	@echo "== signoff/pending (figures not yet met and parts not yet built)"
+	@cat signoff/pending
+	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c; done
+
+tables:
+	python3 tools/tables.py --build build/tables --out tools/tables
+
+clean:
+	rm -rf build

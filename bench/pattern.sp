@@ -1,0 +1,171 @@
+* pattern: the whole bank writes and reads checkerboard and inverse at every corner (row 1 and the
+* four invariants). The sequencer rtl/gelram_seq.sv runs inside the command host
+* bench/pattern_host.sv through d_cosim (Icarus); every analog block is transistors.
+* Host script (one command a 50 MHz edge, from reset): for the checkerboard and then its inverse,
+* write rows 0, 10 (true) and 5, 15 (anti), one ACT-WR x4-PRE a row; then ACT-RD x4-PRE each row
+* again and compare in the host. Between the first write and read passes a REF, with an RD at the
+* next edge that must be refused (design review R6); in the first read pass CLK stops for 400 ns
+* with row 10 open. Checkerboard on the cells: cell (r, c) holds (r + c) mod 2, a 1 being a charged
+* cell in true and anti rows alike (design review R4).
+* Prints bits_read, bits_wrong (host), rows_open_max, wl_lead_ns, columns_restored_min,
+* cells_wrong_side, hv_vgs_max, and the host's ref_busy_refused, refused_unexpected, done.
+.include spice/gelram_column.sp
+.include spice/gelram_bank.sp
+VARY vary 0 {vdd}
+VPP vpp 0 {vpp}
+VBLEQ vbleq 0 {vdd/2}
+* CLK0: 50 MHz, first rising edge at 10 ns; the host gates it into the sequencer's CLK
+VCLK0 clk0 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+
+* ---- the host: ports din [DR3..0 CLK0]; dout (bank); dstat (status), each MSB first ----
+aadc_in [dr3 dr2 dr1 dr0 clk0] [d_dr3 d_dr2 d_dr1 d_dr0 d_clk0] bridge_in
+ahost [d_dr3 d_dr2 d_dr1 d_dr0 d_clk0]
++ [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0
++  d_ru7 d_ru6 d_ru5 d_ru4 d_ru3 d_ru2 d_ru1 d_ru0 d_rbr d_bw7 d_bw6 d_bw5 d_bw4 d_bw3 d_bw2 d_bw1 d_bw0
++  d_br7 d_br6 d_br5 d_br4 d_br3 d_br2 d_br1 d_br0 d_done d_wpass d_refused d_idle d_clk] host
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern_host.vvp"]
+adac_out [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0
++  d_ru7 d_ru6 d_ru5 d_ru4 d_ru3 d_ru2 d_ru1 d_ru0 d_rbr d_bw7 d_bw6 d_bw5 d_bw4 d_bw3 d_bw2 d_bw1 d_bw0
++  d_br7 d_br6 d_br5 d_br4 d_br3 d_br2 d_br1 d_br0 d_done d_wpass d_refused d_idle d_clk]
++ [dw3 dw2 dw1 dw0 we lpre_n csl3 csl2 csl1 csl0 rowen bra3 bra2 bra1 bra0
++  ru7 ru6 ru5 ru4 ru3 ru2 ru1 ru0 rbr bw7 bw6 bw5 bw4 bw3 bw2 bw1 bw0
++  br7 br6 br5 br4 br3 br2 br1 br0 done wpass refused idle clk] bridge_out
+* bridges at VARY with 100 ps edges (the XSPICE default is 1 ns)
+.model bridge_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+* ---- the bank ----
+XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3
++ dr0 dr1 dr2 dr3 gelram_bank
+* a known start for the bank's control latch (no wordline open at time 0)
+.ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd}
+* KLU for speed on ~1100 devices; rshunt 1e14 (12 fA a node) lets the operating point solve the
+* isolated storage nodes; reltol 1e-3 moved the energy of a cycle by under 1% against 1e-4
+.options method=gear reltol=1e-3 klu rshunt=1e14
+.save v(vary) v(vpp) v(vbleq) v(wpass) v(xb.sen) v(xb.eqv)
++ v(br0) v(br1) v(br2) v(br3) v(br4) v(br5) v(br6) v(br7) v(bw0) v(bw1) v(bw2) v(bw3) v(bw4) v(bw5)
++ v(bw6) v(bw7) v(ru0) v(ru1) v(ru2) v(ru3) v(ru4) v(ru5) v(ru6) v(ru7) v(rbr) v(done)
++ v(xb.wl0) v(xb.wl1) v(xb.wl2) v(xb.wl3) v(xb.wl4) v(xb.wl5) v(xb.wl6) v(xb.wl7) v(xb.wl8)
++ v(xb.wl9) v(xb.wl10) v(xb.wl11) v(xb.wl12) v(xb.wl13) v(xb.wl14) v(xb.wl15)
++ v(xb.bl0) v(xb.blb0) v(xb.bl1) v(xb.blb1) v(xb.bl2) v(xb.blb2) v(xb.bl3) v(xb.blb3)
++ v(xb.bl4) v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7)
++ v(xb.bl8) v(xb.blb8) v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11)
++ v(xb.bl12) v(xb.blb12) v(xb.bl13) v(xb.blb13) v(xb.bl14) v(xb.blb14) v(xb.bl15) v(xb.blb15)
++ v(xb.xcol0.xc0.sn) v(xb.xcol1.xc0.sn) v(xb.xcol2.xc0.sn) v(xb.xcol3.xc0.sn) v(xb.xcol4.xc0.sn)
++ v(xb.xcol5.xc0.sn) v(xb.xcol6.xc0.sn) v(xb.xcol7.xc0.sn) v(xb.xcol8.xc0.sn) v(xb.xcol9.xc0.sn)
++ v(xb.xcol10.xc0.sn) v(xb.xcol11.xc0.sn) v(xb.xcol12.xc0.sn) v(xb.xcol13.xc0.sn) v(xb.xcol14.xc0.sn)
++ v(xb.xcol15.xc0.sn)
++ v(xb.xcol0.xc10.sn) v(xb.xcol1.xc10.sn) v(xb.xcol2.xc10.sn) v(xb.xcol3.xc10.sn) v(xb.xcol4.xc10.sn)
++ v(xb.xcol5.xc10.sn) v(xb.xcol6.xc10.sn) v(xb.xcol7.xc10.sn) v(xb.xcol8.xc10.sn) v(xb.xcol9.xc10.sn)
++ v(xb.xcol10.xc10.sn) v(xb.xcol11.xc10.sn) v(xb.xcol12.xc10.sn) v(xb.xcol13.xc10.sn) v(xb.xcol14.xc10.sn)
++ v(xb.xcol15.xc10.sn)
++ v(xb.xcol0.xc5.sn) v(xb.xcol1.xc5.sn) v(xb.xcol2.xc5.sn) v(xb.xcol3.xc5.sn) v(xb.xcol4.xc5.sn)
++ v(xb.xcol5.xc5.sn) v(xb.xcol6.xc5.sn) v(xb.xcol7.xc5.sn) v(xb.xcol8.xc5.sn) v(xb.xcol9.xc5.sn)
++ v(xb.xcol10.xc5.sn) v(xb.xcol11.xc5.sn) v(xb.xcol12.xc5.sn) v(xb.xcol13.xc5.sn) v(xb.xcol14.xc5.sn)
++ v(xb.xcol15.xc5.sn)
++ v(xb.xcol0.xc15.sn) v(xb.xcol1.xc15.sn) v(xb.xcol2.xc15.sn) v(xb.xcol3.xc15.sn) v(xb.xcol4.xc15.sn)
++ v(xb.xcol5.xc15.sn) v(xb.xcol6.xc15.sn) v(xb.xcol7.xc15.sn) v(xb.xcol8.xc15.sn) v(xb.xcol9.xc15.sn)
++ v(xb.xcol10.xc15.sn) v(xb.xcol11.xc15.sn) v(xb.xcol12.xc15.sn) v(xb.xcol13.xc15.sn) v(xb.xcol14.xc15.sn)
++ v(xb.xcol15.xc15.sn)
+
+.control
+* the host's script ends (DONE) at about 4.27 us
+tran 1n 4400n
+let last = length(time) - 1
+let th = v(vary)[last]/2
+meas tran vd avg v(vary) from=0 to=1n
+meas tran vp avg v(vpp) from=0 to=1n
+meas tran vq avg v(vbleq) from=0 to=1n
+
+* ---- host results, read at the end of the run (static after DONE) ----
+let done = v(done)[last] gt th
+let bits_read = 1*(v(br0)[last] gt th) + 2*(v(br1)[last] gt th) + 4*(v(br2)[last] gt th) + 8*(v(br3)[last] gt th) + 16*(v(br4)[last] gt th) + 32*(v(br5)[last] gt th) + 64*(v(br6)[last] gt th) + 128*(v(br7)[last] gt th)
+let bits_wrong = 1*(v(bw0)[last] gt th) + 2*(v(bw1)[last] gt th) + 4*(v(bw2)[last] gt th) + 8*(v(bw3)[last] gt th) + 16*(v(bw4)[last] gt th) + 32*(v(bw5)[last] gt th) + 64*(v(bw6)[last] gt th) + 128*(v(bw7)[last] gt th)
+let refused_unexpected = 1*(v(ru0)[last] gt th) + 2*(v(ru1)[last] gt th) + 4*(v(ru2)[last] gt th) + 8*(v(ru3)[last] gt th) + 16*(v(ru4)[last] gt th) + 32*(v(ru5)[last] gt th) + 64*(v(ru6)[last] gt th) + 128*(v(ru7)[last] gt th)
+let ref_busy_refused = v(rbr)[last] gt th
+* a run that did not reach the end of the script counts no bit as read
+let bits_read = bits_read * done
+
+* ---- the wordlines: the highest at each instant, and how many are above half VPP ----
+let wlmax = v(xb.wl0)
+let nopen = v(xb.wl0) gt vp/2
+foreach r 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let wlmax = (wlmax + v(xb.wl$r) + abs(wlmax - v(xb.wl$r)))/2
+  let nopen = nopen + (v(xb.wl$r) gt vp/2)
+end
+let rows_open_max = vecmax(nopen)
+let hv_vgs_max = vecmax(wlmax)
+if vecmax(v(xb.eqv)) > hv_vgs_max
+  let hv_vgs_max = vecmax(v(xb.eqv))
+end
+
+* ---- every activate (16 row operations and one REF) ----
+let wl_lead_ns = 1000
+let columns_restored_min = 16
+let vwh = 0.5*vp
+let vw9 = 0.9*vp
+let vw1 = 0.1*vp
+let vs9 = 0.9*vd
+let nact = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  meas tran t_up when wlmax=$&vwh rise=$k
+  meas tran t_d9 when wlmax=$&vw9 fall=$k
+  meas tran t_d1 when wlmax=$&vw1 fall=$k
+  meas tran t_sr when v(xb.sen)=$&vs9 fall=$k
+  meas tran t_er when v(xb.eqv)=$&vw1 rise=$k
+  let lead = t_sr - t_d1
+  if t_er - t_d1 < lead
+    let lead = t_er - t_d1
+  end
+  if lead * 1e9 < wl_lead_ns
+    let wl_lead_ns = lead * 1e9
+  end
+* columns split past 90% of VARY when the wordline starts to fall (the cells' restored levels)
+  let nrest = 0
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran sp find v(xb.bl$c)-v(xb.blb$c) at=$&t_d9
+    if abs(sp) > vs9
+      let nrest = nrest + 1
+    end
+  end
+  if nrest < columns_restored_min
+    let columns_restored_min = nrest
+  end
+  let nact = nact + 1
+end
+
+* ---- after each write pass: storage nodes on the right side of VBLEQ (design review R4) ----
+* cell (r, c) holds (r + c) mod 2 in pass 1 and its inverse in pass 2; a 1 is a charged cell
+let cells_wrong_side = 0
+foreach p 1 2
+  meas tran t_w when v(wpass)=$&th rise=$p
+  foreach r 0 10 5 15
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      meas tran vsn find v(xb.xcol$c.xc$r.sn) at=$&t_w
+      let one = ($r + $c + $p + 1) - 2*floor(($r + $c + $p + 1)/2)
+      if one > 0.5
+        if vsn < vq
+          let cells_wrong_side = cells_wrong_side + 1
+        end
+      else
+        if vsn > vq
+          let cells_wrong_side = cells_wrong_side + 1
+        end
+      end
+    end
+  end
+end
+
+echo "bits_read = $&bits_read"
+echo "bits_wrong = $&bits_wrong"
+echo "rows_open_max = $&rows_open_max"
+echo "wl_lead_ns = $&wl_lead_ns"
+echo "columns_restored_min = $&columns_restored_min"
+echo "cells_wrong_side = $&cells_wrong_side"
+echo "hv_vgs_max = $&hv_vgs_max"
+echo "ref_busy_refused = $&ref_busy_refused"
+echo "refused_unexpected = $&refused_unexpected"
+echo "done = $&done"
+rusage time
+.endc
+.end

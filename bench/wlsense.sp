@@ -1,0 +1,62 @@
+* wlsense: wordline rise to a full bitline split (specification row 4, at every corner)
+* The whole bank and the sequencer rtl/gelram_seq.sv in its host bench/wlsense_host.sv (d_cosim,
+* Icarus, CLK 50 MHz): reset, one ACT on row 5 (an anti row, which the deck fills with the
+* checkerboard: cell (5, c) charged for even c), PRE after tRAS.
+* t_split_ns: from the wordline's rise through 50% of VPP to the last column whose |BL - BLB|
+* reaches 90% of VARY. t_act_to_split_ns: from the sequencer's ACT edge to that split; RD and WR
+* are accepted from tRCD = 2 cycles (40 ns) on (design review R5).
+.include spice/gelram_column.sp
+.include spice/gelram_bank.sp
+VARY vary 0 {vdd}
+VPP vpp 0 {vpp}
+VBLEQ vbleq 0 {vdd/2}
+VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+aadc_in [dr3 dr2 dr1 dr0 clk] [d_dr3 d_dr2 d_dr1 d_dr0 d_clk] bridge_in
+ahost [d_dr3 d_dr2 d_dr1 d_dr0 d_clk]
++ [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0
++  d_act d_clko] host
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wlsense_host.vvp"]
+adac_out [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0
++  d_act d_clko]
++ [dw3 dw2 dw1 dw0 we lpre_n csl3 csl2 csl1 csl0 rowen bra3 bra2 bra1 bra0 act clko] bridge_out
+* bridges at VARY with 100 ps edges (the XSPICE default is 1 ns)
+.model bridge_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3
++ dr0 dr1 dr2 dr3 gelram_bank
+* known start: control latch closed, row 5 holding the checkerboard
+.ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd} v(xb.xcol0.xc5.sn)={vdd} v(xb.xcol1.xc5.sn)=0
++ v(xb.xcol2.xc5.sn)={vdd} v(xb.xcol3.xc5.sn)=0 v(xb.xcol4.xc5.sn)={vdd} v(xb.xcol5.xc5.sn)=0 v(xb.xcol6.xc5.sn)={vdd}
++ v(xb.xcol7.xc5.sn)=0 v(xb.xcol8.xc5.sn)={vdd} v(xb.xcol9.xc5.sn)=0 v(xb.xcol10.xc5.sn)={vdd} v(xb.xcol11.xc5.sn)=0
++ v(xb.xcol12.xc5.sn)={vdd} v(xb.xcol13.xc5.sn)=0 v(xb.xcol14.xc5.sn)={vdd} v(xb.xcol15.xc5.sn)=0
+* KLU for speed; rshunt 1e14 (12 fA a node) lets the operating point solve the isolated storage nodes
+.options method=gear reltol=1e-4 klu rshunt=1e14
+.save v(vary) v(vpp) v(clk) v(act) v(rowen) v(xb.wl5)
++ v(xb.bl0) v(xb.blb0) v(xb.bl1) v(xb.blb1) v(xb.bl2) v(xb.blb2) v(xb.bl3) v(xb.blb3) v(xb.bl4)
++ v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7) v(xb.bl8) v(xb.blb8)
++ v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11) v(xb.bl12) v(xb.blb12)
++ v(xb.bl13) v(xb.blb13) v(xb.bl14) v(xb.blb14) v(xb.bl15) v(xb.blb15)
+.control
+tran 0.1n 260n
+meas tran vd avg v(vary) from=0 to=1n
+meas tran vp avg v(vpp) from=0 to=1n
+let vh = vd/2
+let vwh = vp/2
+let vs9 = 0.9*vd
+* the ACT edge: the first rising CLK edge while the ACT strobe is high (150 ns)
+meas tran t_act when v(clk)=$&vh rise=8
+meas tran t_wl when v(xb.wl5)=$&vwh rise=1
+let t_last = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let sp = abs(v(xb.bl$c) - v(xb.blb$c))
+  meas tran t_c when sp=$&vs9 rise=1
+  if t_c > t_last
+    let t_last = t_c
+  end
+end
+let t_split_ns = (t_last - t_wl) * 1e9
+let t_act_to_split_ns = (t_last - t_act) * 1e9
+echo "t_split_ns = $&t_split_ns"
+echo "t_act_to_split_ns = $&t_act_to_split_ns"
+.endc
+.end
