@@ -11,6 +11,7 @@ STDCELL   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_RTL   = rtl/gelram_seq.sv rtl/gelram_cg.sv
 CONFIGS   = $(wildcard signoff/*.toml)
 RUNS      = $(filter-out %.limits.toml,$(CONFIGS))
+JOBS     ?= 8
 
 .PHONY: all logic cosim netlists check-generated demo test tables clean
 
@@ -50,7 +51,7 @@ demo: all
 test: all check-generated
 	@echo "== signoff/pending (figures not yet met and parts not yet built)"
 	@cat signoff/pending
-	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c; done
 
 tables:
 	python3 tools/tables.py --build build/tables --out tools/tables

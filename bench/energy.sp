@@ -5,11 +5,13 @@
 * at tRP = 1, a period of 3 clock cycles (60 ns). The sequence is periodic from edge 8 on, so the
 * energy over one period, from 5 ns before edge 11 to 5 ns before edge 14, is one whole cycle:
 * activate, sense and restore 16 columns, precharge, equalize, and the sequencer's clock and logic.
-* Prints e_cycle_pj (VARY + VPP), e_vary_pj, e_vpp_pj, e_vbleq_pj (the bench's VBLEQ, not counted).
+* Prints e_cycle_pj (VARY + VPP), e_vary_pj (the sequencer's included), e_vpp_pj, e_seq_pj, e_vbleq_pj (the bench's VBLEQ, not counted).
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
 .include build/logic/gelram_seq.sp
 VARY vary 0 {vdd}
+* the sequencer's VARY, on a source of its own so that its share is printed too
+VSEQ vseq 0 {vdd}
 VPP vpp 0 {vpp}
 VBLEQ vbleq 0 {vdd/2}
 * clock: rising edges at 10 ns + k x 20 ns; inputs change on falling edges (20 ns + k x 20 ns)
@@ -23,16 +25,17 @@ VPRE pre 0 PWL(0 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 200n 0 200.1n {vdd} 2
 VRA0 ra0 0 {vdd}
 VRA2 ra2 0 {vdd}
 XSEQ clk rst_n act 0 0 pre 0 ra0 0 ra2 0 0 0 0 0 0 0 dr0 dr1 dr2 dr3 dout0 dout1 dout2 dout3
-+ refused idle bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3 vary 0 gelram_seq_gl
++ refused idle bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3 vseq 0 gelram_seq_gl
 XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3
 + dr0 dr1 dr2 dr3 gelram_bank
 * a known start for the bank's control latch (no wordline open at time 0)
 .ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd}
-* KLU for speed; rshunt 1e14 (12 fA a node) lets the operating point solve the isolated storage nodes
-.options method=gear reltol=1e-4 klu rshunt=1e14
-.save v(vary) v(vpp) i(VARY) i(VPP) i(VBLEQ) v(rowen) v(xb.wl5) v(xb.eqv) v(xb.sen)
+* KLU for speed; rshunt 1e14 (12 fA a node) lets the operating point solve the isolated storage nodes;
+* reltol 1e-3 with a 1 ns step ceiling gave 9.24 pJ against 9.30 pJ at reltol 1e-4 and 0.1 ns (first cut)
+.options method=gear reltol=1e-3 klu rshunt=1e14
+.save v(vary) v(vpp) i(VARY) i(VSEQ) i(VPP) i(VBLEQ) v(rowen) v(xb.wl5) v(xb.eqv) v(xb.sen)
 .control
-tran 0.1n 310n
+tran 1n 310n
 meas tran vd avg v(vary) from=0 to=1n
 meas tran vp avg v(vpp) from=0 to=1n
 * the row must really open and close in the window: WL5 up and down once, EQV down and up once
@@ -40,9 +43,11 @@ let vh = vp/2
 meas tran t_wl_up when v(xb.wl5)=$&vh rise=3
 meas tran t_wl_dn when v(xb.wl5)=$&vh fall=3
 meas tran q_vary integ i(VARY) from=225n to=285n
+meas tran q_seq integ i(VSEQ) from=225n to=285n
 meas tran q_vpp integ i(VPP) from=225n to=285n
 meas tran q_vbleq integ i(VBLEQ) from=225n to=285n
-let e_vary_pj = -q_vary * vd * 1e12
+let e_seq_pj = -q_seq * vd * 1e12
+let e_vary_pj = -q_vary * vd * 1e12 + e_seq_pj
 let e_vpp_pj = -q_vpp * vp * 1e12
 let e_vbleq_pj = -q_vbleq * vd / 2 * 1e12
 let e_cycle_pj = e_vary_pj + e_vpp_pj
@@ -50,6 +55,7 @@ let t_wl_open_ns = (t_wl_dn - t_wl_up) * 1e9
 echo "e_cycle_pj = $&e_cycle_pj"
 echo "e_vary_pj = $&e_vary_pj"
 echo "e_vpp_pj = $&e_vpp_pj"
+echo "e_seq_pj = $&e_seq_pj"
 echo "e_vbleq_pj = $&e_vbleq_pj"
 echo "t_wl_open_ns = $&t_wl_open_ns"
 .endc

@@ -7,7 +7,9 @@
 * next edge that must be refused (design review R6); in the first read pass CLK stops for 400 ns
 * with row 10 open. Checkerboard on the cells: cell (r, c) holds (r + c) mod 2, a 1 being a charged
 * cell in true and anti rows alike (design review R4).
-* Prints bits_read, bits_wrong (host), rows_open_max, wl_lead_ns, columns_restored_min,
+* eq_lead_ns: over every activate, EQV below 10% of VPP before the wordline passes 10% of VPP (case 1
+* of the second design review: the cells never open onto bitlines still tied to VBLEQ).
+* Prints bits_read, bits_wrong (host), rows_open_max, wl_lead_ns, eq_lead_ns, columns_restored_min,
 * cells_wrong_side, hv_vgs_max, and the host's ref_busy_refused, refused_unexpected, done.
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
@@ -39,9 +41,9 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 + dr0 dr1 dr2 dr3 gelram_bank
 * a known start for the bank's control latch (no wordline open at time 0)
 .ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd}
-* KLU for speed on ~1100 devices; rshunt 1e14 (12 fA a node) lets the operating point solve the
-* isolated storage nodes; reltol 1e-3 moved the energy of a cycle by under 1% against 1e-4
-.options method=gear reltol=1e-3 klu rshunt=1e14
+* KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
+* lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(vary) v(vpp) v(vbleq) v(wpass) v(xb.sen) v(xb.eqv)
 + v(br0) v(br1) v(br2) v(br3) v(br4) v(br5) v(br6) v(br7) v(bw0) v(bw1) v(bw2) v(bw3) v(bw4) v(bw5)
 + v(bw6) v(bw7) v(ru0) v(ru1) v(ru2) v(ru3) v(ru4) v(ru5) v(ru6) v(ru7) v(rbr) v(done)
@@ -100,7 +102,12 @@ if vecmax(v(xb.eqv)) > hv_vgs_max
 end
 
 * ---- every activate (16 row operations and one REF) ----
+* the split of each column as a vector of its own (meas cannot take an expression)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let dsp$c = v(xb.bl$c) - v(xb.blb$c)
+end
 let wl_lead_ns = 1000
+let eq_lead_ns = 1000
 let columns_restored_min = 16
 let vwh = 0.5*vp
 let vw9 = 0.9*vp
@@ -109,6 +116,11 @@ let vs9 = 0.9*vd
 let nact = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   meas tran t_up when wlmax=$&vwh rise=$k
+  meas tran t_u1 when wlmax=$&vw1 rise=$k
+  meas tran t_ef when v(xb.eqv)=$&vw1 fall=$k
+  if (t_u1 - t_ef) * 1e9 < eq_lead_ns
+    let eq_lead_ns = (t_u1 - t_ef) * 1e9
+  end
   meas tran t_d9 when wlmax=$&vw9 fall=$k
   meas tran t_d1 when wlmax=$&vw1 fall=$k
   meas tran t_sr when v(xb.sen)=$&vs9 fall=$k
@@ -123,7 +135,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
 * columns split past 90% of VARY when the wordline starts to fall (the cells' restored levels)
   let nrest = 0
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran sp find v(xb.bl$c)-v(xb.blb$c) at=$&t_d9
+    meas tran sp find dsp$c at=$&t_d9
     if abs(sp) > vs9
       let nrest = nrest + 1
     end
@@ -141,7 +153,7 @@ foreach p 1 2
   meas tran t_w when v(wpass)=$&th rise=$p
   foreach r 0 10 5 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      meas tran vsn find v(xb.xcol$c.xc$r.sn) at=$&t_w
+      meas tran vsn find v(xb.xcol{$c}.xc{$r}.sn) at=$&t_w
       let one = ($r + $c + $p + 1) - 2*floor(($r + $c + $p + 1)/2)
       if one > 0.5
         if vsn < vq
@@ -160,6 +172,7 @@ echo "bits_read = $&bits_read"
 echo "bits_wrong = $&bits_wrong"
 echo "rows_open_max = $&rows_open_max"
 echo "wl_lead_ns = $&wl_lead_ns"
+echo "eq_lead_ns = $&eq_lead_ns"
 echo "columns_restored_min = $&columns_restored_min"
 echo "cells_wrong_side = $&cells_wrong_side"
 echo "hv_vgs_max = $&hv_vgs_max"

@@ -19,9 +19,9 @@ XB vary vpp 0 vbleq 0 0 0 0 rowen 0 0 0 0 0 0 0 0 0 0 dr0 dr1 dr2 dr3 gelram_ban
 + v(xb.xcol4.xc0.sn)={vdd} v(xb.xcol5.xc0.sn)=0 v(xb.xcol6.xc0.sn)={vdd} v(xb.xcol7.xc0.sn)=0
 + v(xb.xcol8.xc0.sn)={vdd} v(xb.xcol9.xc0.sn)=0 v(xb.xcol10.xc0.sn)={vdd} v(xb.xcol11.xc0.sn)=0
 + v(xb.xcol12.xc0.sn)={vdd} v(xb.xcol13.xc0.sn)=0 v(xb.xcol14.xc0.sn)={vdd} v(xb.xcol15.xc0.sn)=0
-* KLU for speed on ~1000 devices; rshunt 1e14 (12 fA a node) lets the operating point solve the
-* isolated storage nodes, which otherwise leave the matrix near-singular
-.options method=gear reltol=1e-4 klu rshunt=1e14
+* KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
+* lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .save v(vary) v(xb.sen) v(xb.wl0) v(rowen)
 + v(xb.bl0) v(xb.blb0) v(xb.bl1) v(xb.blb1) v(xb.bl2) v(xb.blb2) v(xb.bl3) v(xb.blb3)
 + v(xb.bl4) v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7)

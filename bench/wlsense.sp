@@ -5,6 +5,10 @@
 * t_split_ns: from the wordline's rise through 50% of VPP to the last column whose |BL - BLB|
 * reaches 90% of VARY. t_act_to_split_ns: from the sequencer's ACT edge to that split; RD and WR
 * are accepted from tRCD = 2 cycles (40 ns) on (design review R5).
+* Then a second ACT on row 5 with RST_N falling 6 ns after its edge (case 3 of the second review):
+* reset_cells_wrong_side counts the cells of row 5 that are no longer on their checkerboard side of
+* VBLEQ once the bank has closed the row by itself; reset_wl_hold_ns is how long the wordline stayed
+* up after the reset (the bank keeps it until the activate has restored).
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
 VARY vary 0 {vdd}
@@ -29,15 +33,17 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 + v(xb.xcol2.xc5.sn)={vdd} v(xb.xcol3.xc5.sn)=0 v(xb.xcol4.xc5.sn)={vdd} v(xb.xcol5.xc5.sn)=0 v(xb.xcol6.xc5.sn)={vdd}
 + v(xb.xcol7.xc5.sn)=0 v(xb.xcol8.xc5.sn)={vdd} v(xb.xcol9.xc5.sn)=0 v(xb.xcol10.xc5.sn)={vdd} v(xb.xcol11.xc5.sn)=0
 + v(xb.xcol12.xc5.sn)={vdd} v(xb.xcol13.xc5.sn)=0 v(xb.xcol14.xc5.sn)={vdd} v(xb.xcol15.xc5.sn)=0
-* KLU for speed; rshunt 1e14 (12 fA a node) lets the operating point solve the isolated storage nodes
-.options method=gear reltol=1e-4 klu rshunt=1e14
-.save v(vary) v(vpp) v(clk) v(act) v(rowen) v(xb.wl5)
+* KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
+* lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
+.options method=gear reltol=1e-4 klu rshunt=1e12
+.save v(vary) v(vpp) v(vbleq) v(clk) v(act) v(rowen) v(xb.wl5)
++ v(xb.xcol0.xc5.sn) v(xb.xcol1.xc5.sn) v(xb.xcol2.xc5.sn) v(xb.xcol3.xc5.sn) v(xb.xcol4.xc5.sn) v(xb.xcol5.xc5.sn) v(xb.xcol6.xc5.sn) v(xb.xcol7.xc5.sn) v(xb.xcol8.xc5.sn) v(xb.xcol9.xc5.sn) v(xb.xcol10.xc5.sn) v(xb.xcol11.xc5.sn) v(xb.xcol12.xc5.sn) v(xb.xcol13.xc5.sn) v(xb.xcol14.xc5.sn) v(xb.xcol15.xc5.sn)
 + v(xb.bl0) v(xb.blb0) v(xb.bl1) v(xb.blb1) v(xb.bl2) v(xb.blb2) v(xb.bl3) v(xb.blb3) v(xb.bl4)
 + v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7) v(xb.bl8) v(xb.blb8)
 + v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11) v(xb.bl12) v(xb.blb12)
 + v(xb.bl13) v(xb.blb13) v(xb.bl14) v(xb.blb14) v(xb.bl15) v(xb.blb15)
 .control
-tran 0.1n 260n
+tran 0.1n 460n
 meas tran vd avg v(vary) from=0 to=1n
 meas tran vp avg v(vpp) from=0 to=1n
 let vh = vd/2
@@ -58,5 +64,25 @@ let t_split_ns = (t_last - t_wl) * 1e9
 let t_act_to_split_ns = (t_last - t_act) * 1e9
 echo "t_split_ns = $&t_split_ns"
 echo "t_act_to_split_ns = $&t_act_to_split_ns"
+* the activate cut by the reset (wordline rise 2, the reset edge at 336 ns)
+meas tran vq avg v(vbleq) from=0 to=1n
+meas tran t_wl2 when v(xb.wl5)=$&vwh fall=2
+let reset_wl_hold_ns = (t_wl2 - 336n) * 1e9
+let reset_cells_wrong_side = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran vsn find v(xb.xcol{$c}.xc5.sn) at=450n
+  let one = (5 + $c) - 2*floor((5 + $c)/2)
+  if one > 0.5
+    if vsn < vq
+      let reset_cells_wrong_side = reset_cells_wrong_side + 1
+    end
+  else
+    if vsn > vq
+      let reset_cells_wrong_side = reset_cells_wrong_side + 1
+    end
+  end
+end
+echo "reset_wl_hold_ns = $&reset_wl_hold_ns"
+echo "reset_cells_wrong_side = $&reset_cells_wrong_side"
 .endc
 .end

@@ -2,10 +2,14 @@
 // gelram_wlsense_host: the command host of the wlsense bench, run inside ngspice through d_cosim
 // (Icarus). It holds the sequencer rtl/gelram_seq.sv, resets it, and issues one ACT on row 5 (an
 // anti row that the deck fills with the checkerboard) and, after tRAS, the PRE that closes it.
+// Then a second ACT on row 5, and RST_N falls 6 ns after its edge, while the wordline rises and
+// before the sense amplifiers fire (case 3 of the second design review: a reset during an
+// activate must not destroy the open row).
 // Ports as in bench/pattern_host.sv, each at most 32 bits (ngspice's Icarus link carries one
 // 32-bit value per port): din[0] = CLK0, din[4:1] = DR[3:0];
 // dout = {DW[3:0], WE, LPRE_N, CSL[3:0], ROWEN, BRA[3:0]}; dstat = {ACT strobe, CLK}.
-// CLK rises at 10 ns + k x 20 ns: the ACT is sampled at 150 ns, the PRE at 270 ns.
+// CLK rises at 10 ns + k x 20 ns: the ACT is sampled at 150 ns, the PRE at 270 ns, the second ACT
+// at 330 ns, and RST_N falls at 336 ns.
 module gelram_wlsense_host (
   input  wire [4:0]  din,
   output wire [14:0] dout,
@@ -40,5 +44,9 @@ module gelram_wlsense_host (
     for (k = 0; k < 5; k = k + 1) @(negedge CLK);
     PRE = 1'b1;                         // sampled at 270 ns, 6 cycles after the ACT, past tRAS
     @(negedge CLK) PRE = 1'b0;
+    for (k = 0; k < 2; k = k + 1) @(negedge CLK);
+    ACT = 1'b1;                         // sampled at 330 ns
+    @(posedge CLK) #6 RST_N = 1'b0;     // 6 ns after that edge: the activate is under way
+    @(negedge CLK) ACT = 1'b0;
   end
 endmodule

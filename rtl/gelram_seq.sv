@@ -15,12 +15,16 @@
 // ACT/REF with a row open, RD/WR/PRE with none open, RD/WR/PRE before tRCD/tRAS, and two or more
 // strobes at once. IDLE is high when no sequence runs (a row may be open; CLK may stop).
 //
-// Registers (30 flops, 5 clock gates):
-//   always clocked (state and timers): reset synchroniser (2), ROWEN, early (tRCD/tRAS),
-//     ref1, ref2 (REF phases), busy (IDLE = ~busy), REFUSED                                  8
-//   gated: {CSL[3:0], WE, LPRE_N} on RD/WR and their end edge; DW on WR; DOUT on a RD's end
-//     edge; BRA on ACT/REF; refresh counter on the REF's auto-PRE edge                      22
-// An ACT-PRE cycle therefore clocks the 8 state flops, the 5 gate latches and BRA once.
+// Registers (30 flops, 6 clock gates):
+//   on CLK, always clocked (they change in every ACT-PRE cycle): ROWEN, early (tRCD/tRAS)     2
+//   on gclk_seq (u_cg_seq on CLK): reset synchroniser (2), ref1, ref2 (REF phases), busy
+//     (IDLE = ~busy), REFUSED; enabled by a strobe that is not an accepted ACT or PRE, busy,
+//     REFUSED, or the synchroniser not yet released                                           6
+//   on gclk_seq (their enables imply en_seq): {CSL[3:0], WE, LPRE_N} on RD/WR and their end
+//     edge; DW on WR; DOUT on a RD's end edge; refresh counter on the REF's auto-PRE edge      18
+//   on CLK: BRA on ACT/REF                                                                    4
+// An ACT-PRE cycle therefore clocks ROWEN, early and two gate latches (u_cg_seq, u_cg_bra) at
+// each of its three edges, and BRA once; an idle edge clocks the same two flops and two latches.
 // Every register is reset to 0 (the kit's sg13g2_dfrbp has a reset, no set), so the active-low
 // LPRE_N is low (precharging) and IDLE (= ~busy) is high in reset.
 module gelram_seq (
@@ -47,13 +51,16 @@ module gelram_seq (
 );
 
   // ---- reset synchroniser: RST_N low clears at once, release waits two CLK edges ----------
+  // Clocked through u_cg_seq, which stays enabled while rsync[1] is low (after a reset rsync
+  // is 00, then 01, then 11; at 11 it would not change).
   reg [1:0] rsync;
-  always @(posedge CLK or negedge RST_N)
+  wire gclk_seq;
+  always @(posedge gclk_seq or negedge RST_N)
     if (!RST_N) rsync <= 2'b00;
     else        rsync <= {rsync[0], 1'b1};
   wire rst_n = rsync[1];
 
-  // ---- state and timer flops (always clocked) ------------------------------------------
+  // ---- state and timer flops -----------------------------------------------------------
   reg early;   // set by ACT: the next edge is before tRCD/tRAS
   reg ref1;    // REF phase 1 (edge k+1): busy
   reg ref2;    // REF phase 2 (edge k+2): auto-PRE, counter + 1
@@ -64,9 +71,11 @@ module gelram_seq (
 
   // ---- command decode ------------------------------------------------------------------
   // exactly one strobe (two or more at once are refused)
-  wire [2:0] nstb = ACT + RD + WR + PRE + REF;
-  wire one = (nstb == 3'd1);
-  wire any = (nstb != 3'd0);
+  // (written as AND-OR terms rather than a 3-bit sum: fewer XOR cells toggling with each strobe)
+  wire any   = ACT | RD | WR | PRE | REF;
+  wire multi = (ACT & (RD | WR | PRE | REF)) | (RD & (WR | PRE | REF))
+             | (WR & (PRE | REF)) | (PRE & REF);
+  wire one   = any & ~multi;
   wire free = one & ~busy;
 
   wire acc_act = free & ACT & ~ROWEN;          // tRP = 1: nothing to wait for after PRE
@@ -77,18 +86,32 @@ module gelram_seq (
   wire acc_rw  = acc_rd | acc_wr;
   wire acc     = acc_act | acc_ref | acc_rw | acc_pre;
 
+  // ROWEN and early change in every ACT-PRE cycle: on CLK itself, whose pin load the clock
+  // driver carries, rather than behind a gate whose output would charge it from VDD.
   always @(posedge CLK or negedge rst_n)
     if (!rst_n) begin
       ROWEN   <= 1'b0;
       early   <= 1'b0;
+    end else begin
+      if (acc_act | acc_ref)      ROWEN <= 1'b1;
+      else if (acc_pre | ref2)    ROWEN <= 1'b0;
+      early   <= acc_act;
+    end
+
+  // The rest of the state holds still through ACT-PRE cycles and idle edges. With en_seq low
+  // (no strobe, or one strobe that is an accepted ACT or PRE; busy and REFUSED low; rsync 11):
+  // ref1 and ref2 are 0 (each implies busy), acc_rw = acc_ref = 0 and the strobe, if any, is
+  // accepted, so busy, ref1, ref2 and REFUSED stay 0 and the edge can be dropped.
+  wire en_seq = (any & ~(acc_act | acc_pre)) | busy | REFUSED | ~rsync[1];
+  gelram_cg u_cg_seq (.CLK(CLK), .GATE(en_seq), .GCLK(gclk_seq));
+
+  always @(posedge gclk_seq or negedge rst_n)
+    if (!rst_n) begin
       ref1    <= 1'b0;
       ref2    <= 1'b0;
       busy    <= 1'b0;
       REFUSED <= 1'b0;
     end else begin
-      if (acc_act | acc_ref)      ROWEN <= 1'b1;
-      else if (acc_pre | ref2)    ROWEN <= 1'b0;
-      early   <= acc_act;
       ref1    <= acc_ref;
       ref2    <= ref1;
       busy    <= acc_rw | acc_ref | ref1;   // k+1 of RD/WR; k+1, k+2 of REF
@@ -97,6 +120,9 @@ module gelram_seq (
 
   // ---- gated registers -------------------------------------------------------------------
   // Each enable is formed before the rising edge and held by the gate's latch while CLK is high.
+  // u_cg_col, u_cg_dw, u_cg_dout and u_cg_rcnt hang off gclk_seq, so that their latches rest
+  // through ACT-PRE cycles and idle edges: each enable implies en_seq (acc_rw and acc_wr are
+  // strobes other than an accepted ACT or PRE; LPRE_N high and ref2 imply busy).
   wire en_col  = acc_rw | LPRE_N;            // LPRE_N high = a RD/WR ends at this edge
   wire en_dw   = acc_wr;
   wire en_dout = LPRE_N & ~WE;               // the end edge of a RD
@@ -104,11 +130,11 @@ module gelram_seq (
   wire en_rcnt = ref2;
 
   wire gclk_col, gclk_dw, gclk_dout, gclk_bra, gclk_rcnt;
-  gelram_cg u_cg_col  (.CLK(CLK), .GATE(en_col),  .GCLK(gclk_col));
-  gelram_cg u_cg_dw   (.CLK(CLK), .GATE(en_dw),   .GCLK(gclk_dw));
-  gelram_cg u_cg_dout (.CLK(CLK), .GATE(en_dout), .GCLK(gclk_dout));
+  gelram_cg u_cg_col  (.CLK(gclk_seq), .GATE(en_col),  .GCLK(gclk_col));
+  gelram_cg u_cg_dw   (.CLK(gclk_seq), .GATE(en_dw),   .GCLK(gclk_dw));
+  gelram_cg u_cg_dout (.CLK(gclk_seq), .GATE(en_dout), .GCLK(gclk_dout));
   gelram_cg u_cg_bra  (.CLK(CLK), .GATE(en_bra),  .GCLK(gclk_bra));
-  gelram_cg u_cg_rcnt (.CLK(CLK), .GATE(en_rcnt), .GCLK(gclk_rcnt));
+  gelram_cg u_cg_rcnt (.CLK(gclk_seq), .GATE(en_rcnt), .GCLK(gclk_rcnt));
 
   // column strobes: set on RD/WR accept, cleared on the end edge (the only other enabled edge)
   always @(posedge gclk_col or negedge rst_n)
