@@ -1,11 +1,11 @@
 * wlsense: wordline rise to a full bitline split (specification row 4, at every corner)
 * The whole bank and the sequencer rtl/gelram_seq.sv in its host bench/wlsense_host.sv (d_cosim,
-* Icarus, CLK 50 MHz): reset, one ACT on row 5 (an anti row, which the deck fills with the
+* Icarus, CLK 50 MHz, commands from the deck's sources): reset, one ACT on row 5 (an anti row, which the deck fills with the
 * checkerboard: cell (5, c) charged for even c), PRE after tRAS.
 * t_split_ns: from the wordline's rise through 50% of VPP to the last column whose |BL - BLB|
 * reaches 90% of VARY. t_act_to_split_ns: from the sequencer's ACT edge to that split; RD and WR
 * are accepted from tRCD = 2 cycles (40 ns) on (design review R5).
-* Then a second ACT on row 5 with RST_N falling 6 ns after its edge (case 3 of the second review):
+* Then a second ACT on row 5 with RST_N falling 6 ns after its edge (336 ns) (case 3 of the second review):
 * reset_cells_wrong_side counts the cells of row 5 that are no longer on their checkerboard side of
 * VBLEQ once the bank has closed the row by itself; reset_wl_hold_ns is how long the wordline stayed
 * up after the reset (the bank keeps it until the activate has restored).
@@ -14,15 +14,18 @@
 VARY vary 0 {vdd}
 VPP vpp 0 {vpp}
 VBLEQ vbleq 0 {vdd/2}
+* CLK rises at 10 ns + k x 20 ns; the strobes change on falling edges. ACT is sampled at 150 ns,
+* PRE at 270 ns, the second ACT at 330 ns; RST_N is low until 40 ns and falls again at 336 ns.
 VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
-aadc_in [dr3 dr2 dr1 dr0 clk] [d_dr3 d_dr2 d_dr1 d_dr0 d_clk] bridge_in
-ahost [d_dr3 d_dr2 d_dr1 d_dr0 d_clk]
-+ [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0
-+  d_act d_clko] host
+VRST rst_n 0 PWL(0 0 40n 0 40.1n {vdd} 336n {vdd} 336.1n 0)
+VACT act 0 PWL(0 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 320n 0 320.1n {vdd} 340n {vdd} 340.1n 0)
+VPRE pre 0 PWL(0 0 260n 0 260.1n {vdd} 280n {vdd} 280.1n 0)
+aadc_in [pre act rst_n dr3 dr2 dr1 dr0 clk] [d_pre d_act d_rst_n d_dr3 d_dr2 d_dr1 d_dr0 d_clk] bridge_in
+ahost [d_pre d_act d_rst_n d_dr3 d_dr2 d_dr1 d_dr0 d_clk]
++ [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0] host
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wlsense_host.vvp"]
-adac_out [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0
-+  d_act d_clko]
-+ [dw3 dw2 dw1 dw0 we lpre_n csl3 csl2 csl1 csl0 rowen bra3 bra2 bra1 bra0 act clko] bridge_out
+adac_out [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0]
++ [dw3 dw2 dw1 dw0 we lpre_n csl3 csl2 csl1 csl0 rowen bra3 bra2 bra1 bra0] bridge_out
 * bridges at VARY with 100 ps edges (the XSPICE default is 1 ns)
 .model bridge_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)

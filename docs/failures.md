@@ -22,3 +22,38 @@ Runs are `signoff sim signoff/gelram.toml BENCH --corner C` unless another comma
 | 13 | bench/offset.sp | Steps next to the flip point failed to resolve by 7 ns at slow. | The latch gains one decade of input per ~1.05 ns at slow. | Read at 12 ns against VARY/2 on search steps, 90% of VARY on the window's ends. |
 | 14 | bench/offset.sp | The operating point failed at 85 C. | The cells' isolated storage nodes with rshunt 1e14 at hot corners. | rshunt 1e12 in that deck (0.7 pA a line, equal on both; offsets unchanged to every printed digit). |
 | 15 | bench/offset.sp | `m=15` on a gelram_column instance is a fatal ngspice error. | The kit's cap_cmim subcircuit takes no `m`. | The load columns are gelram_sa and gelram_eq with m=15 and m-scaled line capacitors. |
+| 16 | gelram_wldrv | Each up-and-down flip pair drew 338 fC from VPP beyond its load at tt, ~1 pC a cycle for the three drivers that flip (wordline, replica, EQV). | ~100 fF inside: NMOS W 6 drains, keeper L 4 gates, W 2 boosts, two 3-stage arming chains, an extra inverter stage. | Keepers W 0.15 L 5 against NMOS W 3 (20.1x at sf, -40 C), boosts stopped by the output itself instead of delay chains, output inverter on node A: 134 fC at tt (shifter tt), still above the 100 fC aimed at. |
+| 17 | gelram_wldrv | Shrinking the first driver in place (keepers L 8, NMOS W 2, minimum chains) made it slower (3.0 ns rise at tt) and hungrier (522 fC). | The small chains ended the boost after ~0.4 ns with the node at 1.4 V, so the weak keeper finished the edge through long crowbar. | The output stops each boost (see 16). |
+| 18 | gelram_wldrv | An inner node dipped to -0.66 V at each input edge (hv_vgs_max 4.28 V at fast). | The other node's edge couples through the PMOS gates onto a drain whose NMOS has already let go. | Input paths that turn a pull-down on fast and release it slowly: 3.73 V at fast, 3.92 V at sf (shifter). |
+| 19 | gelram_seq | Gating all eight state flops behind one clock gate raised the ACT-PRE energy (1.24 to 1.77 pJ). | Those flops change at every edge of an ACT-PRE cycle, so the gate never rests, and its output charges 13 clock pins through one weak cell. | ROWEN and the timer stay on CLK; one gate for the flops that rest during ACT-PRE (enable excludes accepted ACT and PRE), with the RD/WR/REF gates behind it: 0.85 pJ a cycle (sequencer alone, scratch deck). |
+| 20 | bench/pattern.sp | The first run printed cells_wrong_side = 0 though every storage-node measure had failed. | `$c.xc$r` in a .control vector name: ngspice read `$c.xc` as one variable, so no node was found and the count never moved. | `{$c}` and `{$r}` in vector names; signoff voids a run with any ngspice error, which is how the first run showed as void. |
+| 21 | bench/pattern.sp | `meas ... find v(bl)-v(blb)` failed. | meas takes a vector, not an expression. | The splits are `let` vectors first. |
+| 22 | share, wlsense, pattern at 85 C | The operating point failed at fast and fs ("timestep too small"). | rshunt 1e14 no longer steadied the isolated storage nodes at 85 C. | rshunt 1e12 in these decks (about 1 pA a node, 0.1 mV on a cell over a run); standby and energy, typical only, keep 1e14. |
+
+## Energy per cycle (specification row 5, limit 4 pJ at typical): attempts
+
+| attempt | change | e_cycle_pj | VARY / VPP (pJ) | run |
+|---|---|---|---|---|
+| 1 | first cut | 9.30 | 2.96 / 6.33 | `signoff sim signoff/gelram.toml energy --corner tt`, commit 3049018 + benches, 2026-12-24 |
+| 2 | lower-charge wordline driver (entry 16) | 7.16 | 2.88 / 4.28 (sequencer 1.26) | same, commit c7b4ec0 |
+| 3 | sequencer state flops gated (entry 19) | 6.87 | 2.58 / 4.29 (sequencer 0.89) | same, 2026-12-24 |
+
+Cause of the miss: the VPP side. Each cycle swings three 0-to-VPP nets and their drivers: a wordline
+(~0.27 pC: 16 long-channel cell gates, W 0.3 L 3 um, chosen for retention, plus wire), the replica
+wordline (the same load again), EQV (~0.35 pC: 48 equalizer gates and 3 SAN/SAP equalizers) and the
+drivers' own ~0.13 pC each, 1.30 pC at 3.3 V. Still open, with these candidates: a scaled replica,
+narrower equalizers, a shorter cell (L 2 um: 31.9 ms hand estimate, 30% less gate charge). The row
+stays pending with its figure.
+
+## Tool traps met (not design failures)
+
+- d_cosim with Icarus: in the first wlsense host, which counted falling clock edges to place its
+  commands, the second ACT came one cycle early at fs only (ROWEN up at 311 ns instead of 331 ns),
+  while tt was right. The likely cause is that Icarus cannot step back when ngspice rejects a time
+  step, so an edge can be seen twice. Fix there: the wlsense deck drives CLK, RST_N and the strobes
+  from its own sources and the host only holds the sequencer. The pattern host still places its
+  commands by edges; its sequencer sees the same edges, and its results agreed at all five corners.
+- ngspice lowercases the netlist, `sim_args` paths included: a .vvp with capitals in its name is not
+  found (file names of the hosts are lower case).
+- signoff's goals read only the specification's figures (spec.ROW), not a bench's own figures:
+  the review cases are therefore rows of the project's configuration (signoff/gelram.toml).
