@@ -13,7 +13,7 @@ CONFIGS   = $(wildcard signoff/*.toml)
 RUNS      = $(filter-out %.limits.toml,$(CONFIGS))
 JOBS     ?= 8
 
-.PHONY: all logic cosim netlists check-generated demo test tables clean
+.PHONY: all logic cosim netlists check-generated demo test tables plots clean
 
 all: netlists logic cosim
 
@@ -58,3 +58,8 @@ tables:
 
 clean:
 	rm -rf build
+
+# the datasheet's plot of one activate-precharge at typical (needs matplotlib)
+plots: all
+	signoff sim signoff/gelram.toml waves --corner tt
+	python3 tools/plot_waves.py build/signoff/gelram.sim.waves/spec/waves/tt "row 0 activate and precharge, tt, 27 C, VARY 1.2 V, VPP 3.3 V (bench waves)"

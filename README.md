@@ -46,7 +46,32 @@ Supplies: VARY 1.08 to 1.32 V (array and logic), VPP 3.0 to 3.6 V (wordlines and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the stage-1 sign-off run, `signoff run -j 8 signoff/gelram.toml` on
+commit 42c48b9, 2026-12-24, recorded with all corners in docs/runs/2026-12-24-stage1-signoff.md.
+All are judged on the schematic: the column is not drawn and extracted yet (stage 2), and its wires
+are estimates (gelram_colwire). Worst is over the corners tt, slow, fast, sf and fs unless named.
+
+| # | specification row | limit | worst | where | status |
+|---|---|---|---|---|---|
+| 1 | checkerboard and inverse on two true and two anti rows, read wrong | 0 of 128 bits | 0 of 128 | every corner | met (schematic) |
+| 1 | only one row open / wordline falls first / all 16 columns restored | 1 / >= 0 ns / 16 | 1 / 3.81 ns / 16 | every corner | met (schematic) |
+| 2 | charge-sharing signal, full or empty cell, at the circuit's own SEN | >= 120 mV | 141.8 mV | sf (slow: 188.6) | met (schematic) |
+| 3 | sense-amplifier offset sigma, 50 fixed-seed samples | <= 8 mV | 4.54 mV | tt | met |
+| 4 | wordline rise to a 90% bitline split | <= 12 ns | 8.08 ns | fs (slow: 6.58) | met (schematic) |
+| 5 | energy per activate-precharge cycle, VARY + VPP | <= 4 pJ | 6.87 pJ | tt | **missed, pending** (VPP 4.29 pJ; docs/failures.md) |
+| 6 | standby current with refresh every 8 ms, VARY + VPP | <= 400 nA | 40.0 nA | tt | met |
+| 7 | retention, worst cell, 4-sigma offset plus noise | >= 16 ms | not built | fast, 1.08 V, 85 C | pending: model (stage 3); hand estimate from the leakage table 43.9 ms |
+| - | sequencer bench, reset test, OpenROAD flow | | not built | | pending (stage 3) |
+
+Sizing figure beside the cell: worst access-device leakage at fast, 85 C, VARY 1.08 V, +3 sigma,
+0.508 pA (tools/tables/leak_fast.csv, `make tables`, 2026-12-24).
+
+![one activate and precharge at typical](docs/activate_tt.png)
+
+One activate and precharge of row 0 at tt, 27 C (`make plots`: `signoff sim signoff/gelram.toml
+waves --corner tt`, 2026-12-24). Top: EQV falls, then the wordline and its replica rise; SEN fires on
+the replica; at PRE the wordline falls before SEN releases and EQV rises. Bottom: a full cell (column
+0) and an empty one (column 1) share onto BL, the latch splits each pair and restores the cells.
 
 ## Two commands
 
