@@ -80,6 +80,10 @@ the replica; at PRE the wordline falls before SEN releases and EQV rises. Bottom
     make test    # what CI runs (.ci/run): builds everything, prints signoff/pending, and runs
                  # `signoff run` whole on every configuration in signoff/
 
+`bash .ci/run` on a clean clone of commit 432448c, with an empty HOME, took 812 s (13.5 minutes) on
+8 cores, 2026-12-24, ending in SIGNOFF OPEN; one other simulation ran on the machine meanwhile. The
+pattern bench is the longest part: about 11 minutes a corner on one core, the five corners in parallel.
+
 ## Sign-off
 
 The project needs the `signoff` command (installed on the design machines; `signoff help`). It is the

@@ -45,6 +45,20 @@ drivers' own ~0.13 pC each, 1.30 pC at 3.3 V. Still open, with these candidates:
 narrower equalizers, a shorter cell (L 2 um: 31.9 ms hand estimate, 30% less gate charge). The row
 stays pending with its figure.
 
+A study after the third attempt, on copies outside the tree and not applied in this stage (the row
+waits, with its three attempts, until the whole specification is built): with a quarter-scale
+replica wordline (4 cell gates and 6 fF on a driver whose output inverter is a quarter as wide) and
+the equalizers narrowed (gelram_eq W 0.5 to 0.15 um, the sadrv equalizers W 1 to 0.5 um), the
+energy bench gave 5.64 pJ at tt (VPP 3.10 pJ), the signal rose (213 mV at tt, 212 mV at slow in the
+share bench), the pairs equalized within 0.06 mV at slow before the next activate, and the pattern
+bench passed at tt; the other corners were not run. VPP charge per cycle at tt then: wordline
+0.42 pC, replica 0.18 pC, EQV 0.34 pC. Measured per block on VARY (tree as committed, tt): sequencer
+0.85 pJ, SAN/SAP drivers (bitline swing and restore) 0.93 pJ, ctrl 0.53 pJ (delay chains 0.20),
+row decoder 0.05 pJ. Two cautions from that study: an equalize check must sample before EQV
+starts to fall (sampled at 90% it read the gates' kick, 11 mV, as a leftover; the true figure is
+0.1 mV); and the VARY share moved by about 0.1 pJ between runs of differing decks at reltol 1e-3,
+so the next attempt should confirm its figure at reltol 1e-4.
+
 ## Tool traps met (not design failures)
 
 - d_cosim with Icarus: in the first wlsense host, which counted falling clock edges to place its

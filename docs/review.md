@@ -10,13 +10,13 @@ command given. "Scratch" marks a run in a scratch folder that is not a project b
 
 | # | finding | where it is shown | result |
 |---|---|---|---|
-| R1 | level shifters cannot flip at slow/sf, -40 C with a 4x NMOS | gelram_wldrv: keepers W 0.15 L 5 against NMOS W 3 L 0.45, DC ratio at sf, -40 C, VARY 1.08 V, VPP 3.6 V, written beside the devices; bench/shifter.sp (t_rise_ns, t_fall_ns, q_flip_fc at tt, slow, sf, fast, fs); the pattern and wlsense rows at sf and slow | ratio 20.1x (scratch DC run, drains at VPP/2); shifter at slow: 1.18 / 1.21 ns rise / fall, at sf 0.97 / 0.95 ns; pattern and wlsense at sf and slow: in the CI run of this stage; power-up with VPP first: stage 2 |
+| R1 | level shifters cannot flip at slow/sf, -40 C with a 4x NMOS | gelram_wldrv: keepers W 0.15 L 5 against NMOS W 3 L 0.45, DC ratio at sf, -40 C, VARY 1.08 V, VPP 3.6 V, written beside the devices; bench/shifter.sp (t_rise_ns, t_fall_ns, q_flip_fc at tt, slow, sf, fast, fs); the pattern and wlsense rows at sf and slow | ratio 20.1x (scratch DC run, drains at VPP/2); shifter at slow: 1.18 / 1.21 ns rise / fall, at sf 0.97 / 0.95 ns; pattern at sf and slow: 0 of 128 bits wrong; wlsense t_split 5.86 ns at sf, 6.58 ns at slow (stage-1 sign-off run (docs/runs/2026-12-24-stage1-signoff.md)); power-up with VPP first: stage 2 |
 | R2 | a WR left LPRE_N low, so LIO precharge fought the write | rtl/gelram_seq.sv raises LPRE_N with CSL at a WR's edge and lowers it at the next; pattern row at every corner | pattern tt: bits_wrong 0 of 128; the sequencer bench's assertion (LPRE_N high whenever WE is high) comes with stage 3 |
 | R3 | wire loads counted twice once the column is extracted | gelram_colwire, a leaf beside each gelram_column in the bank; the share bench is the whole bank, so it has them | stage 1: present; the bank without colwire once extracted: stage 2 |
-| R4 | write-then-read in one activation, hidden RA0, non-physical checkerboard | bench/pattern_host.sv writes four rows, precharges, activates each again to read; checkerboard on cells (words 0000/1111 alternating); pattern.cells_wrong_side, a goal in gelram.toml | pattern tt: cells_wrong_side 0, bits_wrong 0 of 128 |
+| R4 | write-then-read in one activation, hidden RA0, non-physical checkerboard | bench/pattern_host.sv writes four rows, precharges, activates each again to read; checkerboard on cells (words 0000/1111 alternating); pattern.cells_wrong_side, row cells_wrong_side of signoff/gelram.toml | cells_wrong_side 0 and bits_wrong 0 of 128 at every corner (stage-1 sign-off run (docs/runs/2026-12-24-stage1-signoff.md)) |
 | R5 | RD/WR at ACT + 10 ns, before the split | self-timed sensing; RD/WR from tRCD = 2 cycles (40 ns); wlsense prints t_act_to_split_ns | wlsense tt: t_act_to_split_ns 10.8 ns against 40 ns; the sequencer bench's early-RD refusal: stage 3 |
-| R6 | commands during a REF; clock stopped inside an ACT | busy state and IDLE in the sequencer; the bank senses and restores without the clock (ctrl); the pattern host issues an RD during a REF and stops CLK for 400 ns with row 10 open | pattern tt: ref_busy_refused 1, refused_unexpected 0, row 10 read correctly after the stop |
-| R7 | column switch loses to a fast latch PMOS on write at sf | latch PMOS W 1 L 1; switch W 0.5 L 0.13 (W/L 3.8 >= 1.5x); pattern at sf and fs | in the CI run of this stage |
+| R6 | commands during a REF; clock stopped inside an ACT | busy state and IDLE in the sequencer; the bank senses and restores without the clock (ctrl); the pattern host issues an RD during a REF and stops CLK for 400 ns with row 10 open | ref_busy_refused 1, refused_unexpected 0, row 10 read correctly after the stop, at every corner (stage-1 sign-off run (docs/runs/2026-12-24-stage1-signoff.md)) |
+| R7 | column switch loses to a fast latch PMOS on write at sf | latch PMOS W 1 L 1; switch W 0.5 L 0.13 (W/L 3.8 >= 1.5x); pattern at sf and fs | pattern at sf and fs: every write took, 0 of 128 bits wrong, cells_wrong_side 0 (stage-1 sign-off run (docs/runs/2026-12-24-stage1-signoff.md)) |
 | R8 | 3.6 V on HV gates against the 3.3 V rating | every HV device whose gate reaches VPP has L >= 0.6 um; pattern.hv_vgs_max; bench/shifter.sp hv_vgs_max (inner nodes of the driver) | pattern tt: 3.33 V; shifter: 3.92 V at sf and 3.73 V at fast (a brief dip of an inner node below VSS during a flip); the datasheet states the exposure (stage 3) |
 | R9 | no reset anywhere | RST_N on the sequencer, asynchronous assert, synchronous release; the pattern and wlsense hosts start from reset | pattern tt from reset: bits_wrong 0; seqreset row: stage 3 |
 | R10 | retention of an L 1 um cell ~7 ms | tools/tables.py: leakage table at fast, 85 C, VARY 1.08 V, bitline at each rail, +3 sigma; cell W 0.3 L 3, cap_cmim 6 x 6 um | tools/tables/leak_fast.csv: 0.508 pA worst at +3 sigma; 49.6 fF (cap bcs) x 0.45 V / 0.508 pA = 43.9 ms (hand estimate from the table; model.retention_ms: stage 3) |
@@ -26,11 +26,12 @@ command given. "Scratch" marks a run in a scratch folder that is not a project b
 
 ## Second review (issue 4)
 
-Each case was held against the design as built; those that held for the plan are fixed in the
-circuit and kept as a goal of the project's configuration.
+Each case was held against the design as built; all three held for the plan. Each is fixed in the
+circuit or bench and kept as a row of the project's own configuration (signoff's goals read only the
+specification's figures, so these are [[spec]] rows of signoff/gelram.toml, judged at every corner).
 
 | case | what held for the plan | fix | shown by | result |
 |---|---|---|---|---|
-| 1 | The wordline could rise before EQV had fallen: the order at ACT was open-loop, and EQV falls slowest at VPP 3.0 V. | gelram_ctrl has an EQV input with an HV-gated detector like the one on RWL; WLEN is set only once EQV is seen low. | pattern.eq_lead_ns (goal: min 0): over every activate, EQV below 10% of VPP before the wordline passes 10% | in the CI run of this stage |
-| 2 | The signal was sampled at a typed SEN time. | The share bench is the whole bank: ctrl, replica wordline and EQV driver in it; the signal is taken when ctrl's own SEN crosses VARY/2. | share.signal_mv at every corner | share tt: 183 mV |
-| 3 | A reset during an activate dropped ROWEN and closed the row half-shared. | gelram_ctrl holds WLEN, once risen, until the activate has restored (SEN plus a restore delay), whatever ROWEN does; gelram_rowdec latches RA while WLEN is high. | wlsense: a second ACT with RST_N falling 6 ns after its edge; wlsense.reset_cells_wrong_side (goal: max 0) and reset_wl_hold_ns | in the CI run of this stage |
+| 1 | The wordline could rise before EQV had fallen: the order at ACT was open-loop, and EQV falls slowest at VPP 3.0 V. | gelram_ctrl has an EQV input with an HV-gated detector like the one on RWL; WLEN is set only once EQV is seen low. | row eq_first of signoff/gelram.toml (pattern.eq_lead_ns, at least 0): over every activate, EQV below 10% of VPP before the wordline passes 10% | 1.09 ns at fast, 1.52 ns at tt, 2.50 ns at slow (stage-1 sign-off run (docs/runs/2026-12-24-stage1-signoff.md)) |
+| 2 | The signal was sampled at a typed SEN time. | The share bench is the whole bank: ctrl, replica wordline and EQV driver in it; the signal is taken when ctrl's own SEN crosses VARY/2. | share.signal_mv at every corner | 141.8 mV at sf to 188.6 mV at slow (stage-1 sign-off run (docs/runs/2026-12-24-stage1-signoff.md)) |
+| 3 | A reset during an activate dropped ROWEN and closed the row half-shared. | gelram_ctrl holds WLEN, once risen, until the activate has restored (SEN plus a restore delay), whatever ROWEN does; gelram_rowdec latches RA while WLEN is high. | wlsense: a second ACT with RST_N falling 6 ns after its edge; rows reset_keeps_row (wlsense.reset_cells_wrong_side, at most 0) and reset_during_activate (reset_wl_hold_ns, at least 0) | 0 cells off their side at every corner; the wordline stayed up 11.3 to 17.4 ns after the reset (stage-1 sign-off run (docs/runs/2026-12-24-stage1-signoff.md)) |
