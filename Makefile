@@ -15,9 +15,10 @@ JOBS     ?= 8
 
 .PHONY: all logic cosim netlists check-generated demo test tables plots clean
 
-all: netlists logic cosim
+all: logic cosim
 
-# hand-written generators of the two repetitive netlists; the committed files must equal their output
+# hand-written generators of the two repetitive netlists: `make netlists` rewrites the committed files
+# after an edit of a generator; `make check-generated` (part of make test) proves they still agree
 netlists: spice/gelram_ctrl.sp spice/gelram_bank.sp
 spice/gelram_ctrl.sp: tools/gen_ctrl.py
 	python3 tools/gen_ctrl.py $@

@@ -38,7 +38,7 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 tran 1n 310n
 meas tran vd avg v(vary) from=0 to=1n
 meas tran vp avg v(vpp) from=0 to=1n
-* the row must really open and close in the window: WL5 up and down once, EQV down and up once
+* the window's activate: WL5 up and down (t_wl_open_ns; the measures fail if it never opens)
 let vh = vp/2
 meas tran t_wl_up when v(xb.wl5)=$&vh rise=3
 meas tran t_wl_dn when v(xb.wl5)=$&vh fall=3

@@ -109,13 +109,10 @@ end
 let wl_lead_ns = 1000
 let eq_lead_ns = 1000
 let columns_restored_min = 16
-let vwh = 0.5*vp
 let vw9 = 0.9*vp
 let vw1 = 0.1*vp
 let vs9 = 0.9*vd
-let nact = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  meas tran t_up when wlmax=$&vwh rise=$k
   meas tran t_u1 when wlmax=$&vw1 rise=$k
   meas tran t_ef when v(xb.eqv)=$&vw1 fall=$k
   if (t_u1 - t_ef) * 1e9 < eq_lead_ns
@@ -143,7 +140,6 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   if nrest < columns_restored_min
     let columns_restored_min = nrest
   end
-  let nact = nact + 1
 end
 
 * ---- after each write pass: storage nodes on the right side of VBLEQ (design review R4) ----
