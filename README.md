@@ -108,4 +108,5 @@ Yosys (with read_slang), Python 3 with numpy, and the IHP SG13G2 kit under $PDK_
 | tools/ | sizing tables (tools/tables.py writes tools/tables/*.csv), netlist generators, the Verilog-to-SPICE writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | datasheet notes, design failures (docs/failures.md), the review table (docs/review.md), runs (docs/runs/) |
+| doc/ | the design review record (doc/design_review.rst): the review cases that held for the plan |
 | tests/ | planted faults, cases and fixtures |

@@ -26,7 +26,8 @@ command given. "Scratch" marks a run in a scratch folder that is not a project b
 
 ## Second review (issue 4)
 
-Each case was held against the design as built; all three held for the plan. Each is fixed in the
+Each case was held against the design as built; all three held for the plan, and each is entered
+in the project's design review record (doc/design_review.rst), section "Second review (issue 4)". Each is fixed in the
 circuit or bench and kept as a row of the project's own configuration (signoff's goals read only the
 specification's figures, so these are [[spec]] rows of signoff/gelram.toml, judged at every corner).
 
