@@ -102,7 +102,7 @@ Yosys (with read_slang), Python 3 with numpy, and the IHP SG13G2 kit under $PDK_
 | folder | what |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits (gelram_ctrl.sp and gelram_bank.sp are written by tools/gen_ctrl.py and tools/gen_bank.py) |
-| bench/ | ngspice decks, one a bench, and the d_cosim hosts of the sequencer |
+| bench/ | ngspice decks, one a bench; the d_cosim hosts of the sequencer, and the pattern host's wiring that bench/pattern.sp and tests/cases/seq_smoke.sp include (pattern_host_io.sp) |
 | rtl/ | the sequencer |
 | flow/ | synthesis script of the sequencer |
 | tools/ | sizing tables (tools/tables.py writes tools/tables/*.csv), netlist generators, the Verilog-to-SPICE writer |
