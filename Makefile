@@ -1,5 +1,5 @@
 # GELRAM: 256-bit 1T1C embedded DRAM bank on IHP SG13G2.
-# make all    build everything the benches need (generated netlists, logic, co-simulation)
+# make all    build everything the benches need (logic, co-simulation, the drawn column's GDS)
 # make demo   the bank writes and reads checkerboard and inverse at typical (one bench, one corner)
 # make test   what CI runs: build, then `signoff run` whole on every configuration in signoff/
 # make tables the sizing tables (gm/ID, delay, leakage) from ngspice sweeps, into tools/tables/
@@ -15,7 +15,7 @@ JOBS     ?= 8
 
 .PHONY: all logic cosim netlists check-generated demo test tables plots clean
 
-all: logic cosim
+all: logic cosim layout
 
 # hand-written generators of the two repetitive netlists: `make netlists` rewrites the committed files
 # after an edit of a generator; `make check-generated` (part of make test) proves they still agree
@@ -64,3 +64,17 @@ clean:
 plots: all
 	signoff sim signoff/gelram.toml waves --corner tt
 	python3 tools/plot_waves.py build/signoff/gelram.sim.waves/spec/waves/tt "row 0 activate and precharge, tt, 27 C, VARY 1.2 V, VPP 3.3 V (bench waves)"
+
+# the folded column drawn (stage 2): the kit's PCells written by KLayout (layout/pcells.py), placed and
+# wired by gdstk (layout/column.py, needs `python3 -m pip install gdstk`); docs/column_layout.png, the
+# committed picture of it, is drawn by layout/png.py. The GDS is built, never committed.
+.PHONY: layout
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/layout/gelram_column.gds docs/column_layout.png
+build/layout/pcells.gds: layout/pcells.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd out=$@ -r layout/pcells.py
+build/layout/gelram_column.gds: layout/column.py build/layout/pcells.gds
+	python3 layout/column.py build/layout/pcells.gds $@
+docs/column_layout.png: build/layout/gelram_column.gds layout/png.py
+	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -r layout/png.py

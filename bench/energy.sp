@@ -1,9 +1,9 @@
 * energy: energy per activate-precharge cycle from VARY and VPP (specification row 5, typical)
 * The bank with its sequencer synthesized to the kit's standard cells (build/logic/gelram_seq.sp,
 * made by `make logic`) as transistors on VARY (design review R11). CLK runs at 50 MHz throughout.
-* ACT (row 5) at edges 5, 8, 11, 14 and PRE at edges 7, 10, 13: ACT, PRE at tRAS = 2, the next ACT
-* at tRP = 1, a period of 3 clock cycles (60 ns). The sequence is periodic from edge 8 on, so the
-* energy over one period, from 5 ns before edge 11 to 5 ns before edge 14, is one whole cycle:
+* ACT (row 5) at edges 5, 9, 13, 17 and PRE at edges 7, 11, 15: ACT, PRE at tRAS = 2, the next ACT
+* at tRP = 2 (revision 2), a period of 4 clock cycles (80 ns). The sequence is periodic from edge 9
+* on, so the energy over one period, from 5 ns before edge 13 to 5 ns before edge 17, is one whole cycle:
 * activate, sense and restore 16 columns, precharge, equalize, and the sequencer's clock and logic.
 * Prints e_cycle_pj (VARY + VPP), e_vary_pj (the sequencer's included), e_vpp_pj, e_seq_pj, e_vbleq_pj (the bench's VBLEQ, not counted).
 .include spice/gelram_column.sp
@@ -17,10 +17,10 @@ VBLEQ vbleq 0 {vdd/2}
 * clock: rising edges at 10 ns + k x 20 ns; inputs change on falling edges (20 ns + k x 20 ns)
 VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 VRST rst_n 0 PWL(0 0 40n 0 40.1n {vdd})
-VACT act 0 PWL(0 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0
-+ 220n 0 220.1n {vdd} 240n {vdd} 240.1n 0 280n 0 280.1n {vdd} 300n {vdd} 300.1n 0)
-VPRE pre 0 PWL(0 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 200n 0 200.1n {vdd} 220n {vdd} 220.1n 0
-+ 260n 0 260.1n {vdd} 280n {vdd} 280.1n 0)
+VACT act 0 PWL(0 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0 180n 0 180.1n {vdd} 200n {vdd} 200.1n 0
++ 260n 0 260.1n {vdd} 280n {vdd} 280.1n 0 340n 0 340.1n {vdd} 360n {vdd} 360.1n 0)
+VPRE pre 0 PWL(0 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 220n 0 220.1n {vdd} 240n {vdd} 240.1n 0
++ 300n 0 300.1n {vdd} 320n {vdd} 320.1n 0)
 * row 5 = 0101, an anti row
 VRA0 ra0 0 {vdd}
 VRA2 ra2 0 {vdd}
@@ -31,21 +31,21 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 * a known start for the bank's control latch (no wordline open at time 0)
 .ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd}
 * KLU for speed; rshunt 1e14 (12 fA a node) lets the operating point solve the isolated storage nodes;
-* reltol 1e-3 with a 1 ns step ceiling gave 9.24 pJ against 9.30 pJ at reltol 1e-4 and 0.1 ns (first cut)
-.options method=gear reltol=1e-3 klu rshunt=1e14
-.save v(vary) v(vpp) i(VARY) i(VSEQ) i(VPP) i(VBLEQ) v(rowen) v(xb.wl5) v(xb.eqv) v(xb.sen)
+* reltol 1e-4: at 1e-3 the VARY share moved by ~0.1 pJ between runs of differing decks (stage 1)
+.options method=gear reltol=1e-4 klu rshunt=1e14
+.save v(vary) v(vpp) i(VARY) i(VSEQ) i(VPP) i(VBLEQ) v(rowen) v(xb.wl5) v(xb.eql) v(xb.sen)
 .control
-tran 1n 310n
+tran 1n 360n
 meas tran vd avg v(vary) from=0 to=1n
 meas tran vp avg v(vpp) from=0 to=1n
 * the window's activate: WL5 up and down (t_wl_open_ns; the measures fail if it never opens)
 let vh = vp/2
 meas tran t_wl_up when v(xb.wl5)=$&vh rise=3
 meas tran t_wl_dn when v(xb.wl5)=$&vh fall=3
-meas tran q_vary integ i(VARY) from=225n to=285n
-meas tran q_seq integ i(VSEQ) from=225n to=285n
-meas tran q_vpp integ i(VPP) from=225n to=285n
-meas tran q_vbleq integ i(VBLEQ) from=225n to=285n
+meas tran q_vary integ i(VARY) from=265n to=345n
+meas tran q_seq integ i(VSEQ) from=265n to=345n
+meas tran q_vpp integ i(VPP) from=265n to=345n
+meas tran q_vbleq integ i(VBLEQ) from=265n to=345n
 let e_seq_pj = -q_seq * vd * 1e12
 let e_vary_pj = -q_vary * vd * 1e12 + e_seq_pj
 let e_vpp_pj = -q_vpp * vp * 1e12

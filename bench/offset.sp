@@ -1,11 +1,12 @@
 * offset: input offset of one gelram_sa on its real column, driven by a gelram_sadrv that also drives 15 more
-* The device under test is one whole gelram_column (its 16 cells with every wordline low, equalizer, latch and
-* column switches with CSL low) with gelram_colwire beside it, so BL and BLB carry the cells' junctions, the
-* equalizer, the switches and the estimated wire, equal on both lines. The other 15 columns on SAN/SAP are one
+* The device under test is one whole gelram_column, the drawn column's extraction (its 16 cells with every
+* wordline low, equalizer, latch and column switches with CSL low), so BL and BLB carry the cells'
+* junctions, the equalizer, the switches and the drawn wire. The other 15 columns on SAN/SAP are one
 * more latch and equalizer at m=15 on m-scaled line capacitors (a load needs no matching; m copies share
 * one draw); their lines get a large fixed split so they fire as sensing columns do.
-* Sequence: EQV at VPP equalizes everything to VBLEQ; EQV falls; a differential step goes onto BL and BLB;
-* SEN rises and SEP_N falls 0.3 ns later (gelram_ctrl's spacing); BL - BLB is read after the latch settles.
+* Sequence: EQ (VARY) equalizes everything to VBLEQ; EQ falls; a differential step goes onto BL and BLB;
+* EQS (the SAN/SAP equalizers' gate) falls, SEN rises and SEP_N falls 0.3 ns later (gelram_ctrl's
+* order and spacing); BL - BLB is read after the latch settles.
 * The step's size is the DC source VDV, changed with alter (design review R13: a run keeps its mismatch; no
 * alterparam); the search bisects it between -40 and +41 mV. The figure is BL - BLB just before SEN (the
 * same instant as share.signal_mv) at the flip, so it holds the latch's offset and any imbalance the
@@ -13,11 +14,15 @@
 * Prints offset_mv (positive when BL must be above BLB for the latch to read BL high), one mismatch
 * sample a run. Prints nothing if any step leaves the latch unresolved or the flip lies outside that window.
 .include spice/gelram_column.sp
+* (its file .includes the schematics of gelram_sa and gelram_eq, which the load columns below use alone;
+* signoff puts the drawn column's extraction in place of its subcircuit)
 VARY vary 0 {vdd}
 VPP vpp 0 {vpp}
 VBLEQ vbleq 0 {vdd/2}
-* EQV: VPP while equalizing, falls in 0.3 ns (the eqdrv's hv inverter) at 1 ns
-VEQV eqv 0 PWL(0 {vpp} 1n {vpp} 1.3n 0)
+* EQ: VARY while equalizing, falls in 0.3 ns (ctrl's EQ driver into the 16 columns) at 1 ns; EQS
+* falls at 2 ns, between the step and SEN, as ctrl's EQS falls midway through the sense delay
+VEQ eqd 0 PWL(0 {vdd} 1n {vdd} 1.3n 0)
+VEQS eqs 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 * SEN rises at 2.5 ns; SEP_N falls 0.3 ns later, as gelram_ctrl spaces them; 100 ps edges of its buffers
 VSEN sen 0 PWL(0 0 2.5n 0 2.6n {vdd})
 VSEP sep_n 0 PWL(0 {vdd} 2.8n {vdd} 2.9n 0)
@@ -29,21 +34,21 @@ VPW pw 0 PULSE(0 1 1.5n 50p 50p 0.45n 100n)
 BSTP 0 bl I = 0.5 * v(dv) * 45f / 0.5n * v(pw)
 BSTN blb 0 I = 0.5 * v(dv) * 45f / 0.5n * v(pw)
 * device under test: LIO/LIOB held at VARY as the io block's precharge leaves them, CSL low
-XDUT bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eqv vbleq san sap 0 vary vary 0 gelram_column
-XDUTW bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gelram_colwire
+XDUT bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eqd vbleq san sap 0 vary vary 0 gelram_column
 * the other 15 columns on the same SAN/SAP: their latches and equalizers at m=15 (ngspice cannot put m on
 * gelram_column: the kit's cap_cmim takes no m), their lines' other load as capacitors at 15x one column's
-* estimate: colwire 13 fF + 8 cell drains ~2.5 fF + eq and switch drains ~2 fF = 18 fF to ground and
-* 2 fF BL-BLB; 50 fC pushed into each line (opposite signs) splits them the same way every run
+* estimate (stage 1, kept for the load columns, which need no matching): wire 13 fF + 8 cell drains ~2.5 fF
+* + eq and switch drains ~2 fF = 18 fF to ground and 2 fF BL-BLB (the drawn column's extracted wire is
+* 11.6 fF a line); 50 fC pushed into each line (opposite signs) splits them the same way every run
 XLSA lbl lblb san sap 0 gelram_sa m=15
-XLEQ lbl lblb eqv vbleq 0 gelram_eq m=15
+XLEQ lbl lblb eqd vbleq 0 gelram_eq m=15
 CLB lbl 0 270f
 CLBB lblb 0 270f
 CLBX lbl lblb 30f
 ILDP 0 lbl PULSE(0 101u 1.5n 50p 50p 0.45n 100n)
 ILDN lblb 0 PULSE(0 101u 1.5n 50p 50p 0.45n 100n)
 * the shared drivers and their equalizers
-XDRV sen sep_n eqv san sap vbleq vary 0 gelram_sadrv
+XDRV sen sep_n eqs san sap vbleq vary 0 gelram_sadrv
 * BL - BLB as a node, for the measures
 EDIF dif 0 bl blb 1
 * rshunt lets the operating point solve the cells' isolated storage nodes; 1e14 still failed it at 85 C

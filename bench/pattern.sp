@@ -7,10 +7,14 @@
 * next edge that must be refused (design review R6); in the first read pass CLK stops for 400 ns
 * with row 10 open. Checkerboard on the cells: cell (r, c) holds (r + c) mod 2, a 1 being a charged
 * cell in true and anti rows alike (design review R4).
-* eq_lead_ns: over every activate, EQV below 10% of VPP before the wordline passes 10% of VPP (case 1
-* of the second design review: the cells never open onto bitlines still tied to VBLEQ).
-* Prints bits_read, bits_wrong (host), rows_open_max, wl_lead_ns, eq_lead_ns, columns_restored_min,
-* cells_wrong_side, hv_vgs_max, and the host's ref_busy_refused, refused_unexpected, done.
+* eq_lead_ns: over every activate, EQ (the bank's EQL, on VARY) below 10% of VARY before the wordline
+* passes 10% of VPP (case 1 of the second design review: the cells never open onto bitlines still
+* tied to VBLEQ). eq_after_sen_ns: over every precharge, EQ above 10% of VARY only after SEN is below
+* 10% and SEP_N above 90% of VARY (design review S6). cm_step_mv: the largest move of any pair's
+* common mode (BL + BLB)/2 from before EQ falls to the wordline's 10% (design review S2).
+* Prints bits_read, bits_wrong (host), rows_open_max, wl_lead_ns, eq_lead_ns, eq_after_sen_ns,
+* cm_step_mv, columns_restored_min, cells_wrong_side, hv_vgs_max (the highest wordline), and the
+* host's ref_busy_refused, refused_unexpected, done.
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
 VARY vary 0 {vdd}
@@ -30,7 +34,7 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 * KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
 * lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
 .options method=gear reltol=1e-3 klu rshunt=1e12
-.save v(vary) v(vpp) v(vbleq) v(wpass) v(xb.sen) v(xb.eqv)
+.save v(vary) v(vpp) v(vbleq) v(wpass) v(xb.sen) v(xb.sep_n) v(xb.eql)
 + v(br0) v(br1) v(br2) v(br3) v(br4) v(br5) v(br6) v(br7) v(bw0) v(bw1) v(bw2) v(bw3) v(bw4) v(bw5)
 + v(bw6) v(bw7) v(ru0) v(ru1) v(ru2) v(ru3) v(ru4) v(ru5) v(ru6) v(ru7) v(rbr) v(done)
 + v(xb.wl0) v(xb.wl1) v(xb.wl2) v(xb.wl3) v(xb.wl4) v(xb.wl5) v(xb.wl6) v(xb.wl7) v(xb.wl8)
@@ -39,26 +43,26 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 + v(xb.bl4) v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7)
 + v(xb.bl8) v(xb.blb8) v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11)
 + v(xb.bl12) v(xb.blb12) v(xb.bl13) v(xb.blb13) v(xb.bl14) v(xb.blb14) v(xb.bl15) v(xb.blb15)
-+ v(xb.xcol0.xc0.sn) v(xb.xcol1.xc0.sn) v(xb.xcol2.xc0.sn) v(xb.xcol3.xc0.sn) v(xb.xcol4.xc0.sn)
-+ v(xb.xcol5.xc0.sn) v(xb.xcol6.xc0.sn) v(xb.xcol7.xc0.sn) v(xb.xcol8.xc0.sn) v(xb.xcol9.xc0.sn)
-+ v(xb.xcol10.xc0.sn) v(xb.xcol11.xc0.sn) v(xb.xcol12.xc0.sn) v(xb.xcol13.xc0.sn) v(xb.xcol14.xc0.sn)
-+ v(xb.xcol15.xc0.sn)
-+ v(xb.xcol0.xc10.sn) v(xb.xcol1.xc10.sn) v(xb.xcol2.xc10.sn) v(xb.xcol3.xc10.sn) v(xb.xcol4.xc10.sn)
-+ v(xb.xcol5.xc10.sn) v(xb.xcol6.xc10.sn) v(xb.xcol7.xc10.sn) v(xb.xcol8.xc10.sn) v(xb.xcol9.xc10.sn)
-+ v(xb.xcol10.xc10.sn) v(xb.xcol11.xc10.sn) v(xb.xcol12.xc10.sn) v(xb.xcol13.xc10.sn) v(xb.xcol14.xc10.sn)
-+ v(xb.xcol15.xc10.sn)
-+ v(xb.xcol0.xc5.sn) v(xb.xcol1.xc5.sn) v(xb.xcol2.xc5.sn) v(xb.xcol3.xc5.sn) v(xb.xcol4.xc5.sn)
-+ v(xb.xcol5.xc5.sn) v(xb.xcol6.xc5.sn) v(xb.xcol7.xc5.sn) v(xb.xcol8.xc5.sn) v(xb.xcol9.xc5.sn)
-+ v(xb.xcol10.xc5.sn) v(xb.xcol11.xc5.sn) v(xb.xcol12.xc5.sn) v(xb.xcol13.xc5.sn) v(xb.xcol14.xc5.sn)
-+ v(xb.xcol15.xc5.sn)
-+ v(xb.xcol0.xc15.sn) v(xb.xcol1.xc15.sn) v(xb.xcol2.xc15.sn) v(xb.xcol3.xc15.sn) v(xb.xcol4.xc15.sn)
-+ v(xb.xcol5.xc15.sn) v(xb.xcol6.xc15.sn) v(xb.xcol7.xc15.sn) v(xb.xcol8.xc15.sn) v(xb.xcol9.xc15.sn)
-+ v(xb.xcol10.xc15.sn) v(xb.xcol11.xc15.sn) v(xb.xcol12.xc15.sn) v(xb.xcol13.xc15.sn) v(xb.xcol14.xc15.sn)
-+ v(xb.xcol15.xc15.sn)
++ v(xb.xcol0.xc0_sn) v(xb.xcol1.xc0_sn) v(xb.xcol2.xc0_sn) v(xb.xcol3.xc0_sn) v(xb.xcol4.xc0_sn)
++ v(xb.xcol5.xc0_sn) v(xb.xcol6.xc0_sn) v(xb.xcol7.xc0_sn) v(xb.xcol8.xc0_sn) v(xb.xcol9.xc0_sn)
++ v(xb.xcol10.xc0_sn) v(xb.xcol11.xc0_sn) v(xb.xcol12.xc0_sn) v(xb.xcol13.xc0_sn) v(xb.xcol14.xc0_sn)
++ v(xb.xcol15.xc0_sn)
++ v(xb.xcol0.xc10_sn) v(xb.xcol1.xc10_sn) v(xb.xcol2.xc10_sn) v(xb.xcol3.xc10_sn) v(xb.xcol4.xc10_sn)
++ v(xb.xcol5.xc10_sn) v(xb.xcol6.xc10_sn) v(xb.xcol7.xc10_sn) v(xb.xcol8.xc10_sn) v(xb.xcol9.xc10_sn)
++ v(xb.xcol10.xc10_sn) v(xb.xcol11.xc10_sn) v(xb.xcol12.xc10_sn) v(xb.xcol13.xc10_sn) v(xb.xcol14.xc10_sn)
++ v(xb.xcol15.xc10_sn)
++ v(xb.xcol0.xc5_sn) v(xb.xcol1.xc5_sn) v(xb.xcol2.xc5_sn) v(xb.xcol3.xc5_sn) v(xb.xcol4.xc5_sn)
++ v(xb.xcol5.xc5_sn) v(xb.xcol6.xc5_sn) v(xb.xcol7.xc5_sn) v(xb.xcol8.xc5_sn) v(xb.xcol9.xc5_sn)
++ v(xb.xcol10.xc5_sn) v(xb.xcol11.xc5_sn) v(xb.xcol12.xc5_sn) v(xb.xcol13.xc5_sn) v(xb.xcol14.xc5_sn)
++ v(xb.xcol15.xc5_sn)
++ v(xb.xcol0.xc15_sn) v(xb.xcol1.xc15_sn) v(xb.xcol2.xc15_sn) v(xb.xcol3.xc15_sn) v(xb.xcol4.xc15_sn)
++ v(xb.xcol5.xc15_sn) v(xb.xcol6.xc15_sn) v(xb.xcol7.xc15_sn) v(xb.xcol8.xc15_sn) v(xb.xcol9.xc15_sn)
++ v(xb.xcol10.xc15_sn) v(xb.xcol11.xc15_sn) v(xb.xcol12.xc15_sn) v(xb.xcol13.xc15_sn) v(xb.xcol14.xc15_sn)
++ v(xb.xcol15.xc15_sn)
 
 .control
-* the host's script ends (DONE) at about 4.27 us
-tran 1n 4400n
+* the host's script ends (DONE) at about 4.59 us
+tran 1n 4700n
 let last = length(time) - 1
 let th = v(vary)[last]/2
 meas tran vd avg v(vary) from=0 to=1n
@@ -83,31 +87,53 @@ foreach r 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let rows_open_max = vecmax(nopen)
 let hv_vgs_max = vecmax(wlmax)
-if vecmax(v(xb.eqv)) > hv_vgs_max
-  let hv_vgs_max = vecmax(v(xb.eqv))
-end
 
 * ---- every activate (16 row operations and one REF) ----
 * the split of each column as a vector of its own (meas cannot take an expression)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let dsp$c = v(xb.bl$c) - v(xb.blb$c)
+  let cmv$c = (v(xb.bl$c) + v(xb.blb$c))/2
 end
 let wl_lead_ns = 1000
 let eq_lead_ns = 1000
+let eq_after_sen_ns = 1000
+let cm_step_mv = 0
 let columns_restored_min = 16
 let vw9 = 0.9*vp
 let vw1 = 0.1*vp
 let vs9 = 0.9*vd
+let vs1 = 0.1*vd
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   meas tran t_u1 when wlmax=$&vw1 rise=$k
-  meas tran t_ef when v(xb.eqv)=$&vw1 fall=$k
+  meas tran t_ef when v(xb.eql)=$&vs1 fall=$k
+  meas tran t_e9 when v(xb.eql)=$&vs9 fall=$k
   if (t_u1 - t_ef) * 1e9 < eq_lead_ns
     let eq_lead_ns = (t_u1 - t_ef) * 1e9
+  end
+* common-mode step of every pair at ACT (design review S2): (BL + BLB)/2 as the wordline passes
+* 10% of VPP, against its value before EQ began to fall
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran cm0 find cmv$c at=$&t_e9
+    meas tran cm1 find cmv$c at=$&t_u1
+    if abs(cm1 - cm0) * 1000 > cm_step_mv
+      let cm_step_mv = abs(cm1 - cm0) * 1000
+    end
   end
   meas tran t_d9 when wlmax=$&vw9 fall=$k
   meas tran t_d1 when wlmax=$&vw1 fall=$k
   meas tran t_sr when v(xb.sen)=$&vs9 fall=$k
-  meas tran t_er when v(xb.eqv)=$&vw1 rise=$k
+  meas tran t_er when v(xb.eql)=$&vs1 rise=$k
+* design review S6: EQ rises only after both common-source drivers are off: SEN below 10% of
+* VARY and SEP_N above 90%
+  meas tran t_s1 when v(xb.sen)=$&vs1 fall=$k
+  meas tran t_p9 when v(xb.sep_n)=$&vs9 rise=$k
+  let tsoff = t_s1
+  if t_p9 > tsoff
+    let tsoff = t_p9
+  end
+  if (t_er - tsoff) * 1e9 < eq_after_sen_ns
+    let eq_after_sen_ns = (t_er - tsoff) * 1e9
+  end
   let lead = t_sr - t_d1
   if t_er - t_d1 < lead
     let lead = t_er - t_d1
@@ -135,7 +161,7 @@ foreach p 1 2
   meas tran t_w when v(wpass)=$&th rise=$p
   foreach r 0 10 5 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      meas tran vsn find v(xb.xcol{$c}.xc{$r}.sn) at=$&t_w
+      meas tran vsn find v(xb.xcol{$c}.xc{$r}_sn) at=$&t_w
       let one = ($r + $c + $p + 1) - 2*floor(($r + $c + $p + 1)/2)
       if one > 0.5
         if vsn < vq
@@ -155,6 +181,8 @@ echo "bits_wrong = $&bits_wrong"
 echo "rows_open_max = $&rows_open_max"
 echo "wl_lead_ns = $&wl_lead_ns"
 echo "eq_lead_ns = $&eq_lead_ns"
+echo "eq_after_sen_ns = $&eq_after_sen_ns"
+echo "cm_step_mv = $&cm_step_mv"
 echo "columns_restored_min = $&columns_restored_min"
 echo "cells_wrong_side = $&cells_wrong_side"
 echo "hv_vgs_max = $&hv_vgs_max"

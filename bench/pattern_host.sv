@@ -29,15 +29,17 @@
 // the edge that samples them; REFUSED and DOUT are read on the falling edge after):
 //   reset: RST_N low for 4 CLK0 cycles, then 3 cycles for the sequencer's reset synchroniser
 //   for pattern in (checkerboard, inverse):
-//     write pass, rows 0, 10, 5, 15: ACT r, nop (tRCD), {WR w, nop} x4, PRE; then WPASS
+//     write pass, rows 0, 10, 5, 15: ACT r, nop (tRCD), {WR w, nop} x4, PRE, nop (tRP); then WPASS
 //     pattern 0 only: REF, RD (must be refused), nops until IDLE
-//     read pass, same rows: ACT r, nop, {RD w, nop, compare DOUT} x4, PRE
+//     read pass, same rows: ACT r, nop, {RD w, nop, compare DOUT} x4, PRE, nop
 //       pattern 0, row 10: after the ACT, with IDLE high, CLK stops for 20 CLK0 cycles
 //   DONE, CLK stopped, all strobes low.
 // Logical data: word w of row r is {4{(r + w) % 2}} (physical checkerboard: cell (r, 4b + w)
 // holds (r + c) mod 2 since 4b is even); the inverse is its complement. DONE rises on the falling
-// CLK0 edge of cycle 213 after time 0 (about 4.27 us at 50 MHz, measured in Icarus with a
-// behavioural bank); the analog run must cover it (tran to 4.4 us or more).
+// CLK0 edge of cycle 229 after time 0 (about 4.59 us at 50 MHz, counted from the script: stage 1's
+// 213 cycles, measured in Icarus with a
+// behavioural bank, plus one tRP cycle after each of the 16 PREs); the analog run must cover it
+// (tran to 4.7 us).
 module gelram_pattern_host (
   input  wire [4:0]  din,
   output wire [14:0] dout,
@@ -142,6 +144,7 @@ module gelram_pattern_host (
           nop;                                           // WR end edge (busy)
         end
         step(C_PRE, r, 2'd0, 4'd0, 1'b0);                // tWR met: WR end was busy
+        nop;                                             // tRP = 2
       end
       // WPASS for one CLK0 cycle, 2 cycles after the pass's last PRE edge
       @(posedge clk0); @(posedge clk0);
@@ -178,10 +181,11 @@ module gelram_pattern_host (
           bits_wrong = bits_wrong + nbits(DOUT ^ word(r, w, p[0]));
         end
         step(C_PRE, r, 2'd0, 4'd0, 1'b0);
+        nop;                                             // tRP = 2
       end
     end
 
-    nop;                                                 // tRP before anything else
+    nop;                                                 // a spare cycle before DONE
     clk_en = 1'b0;                                       // outputs static from here
     DONE = 1'b1;
   end

@@ -1,6 +1,6 @@
 * share: charge-sharing signal of a full and an empty cell, sampled when ctrl's own SEN rises
-* The whole bank (gelram_bank: ctrl, row decoder, wordline, replica and EQV drivers, SAN/SAP
-* drivers, 16 columns each with gelram_colwire beside it) opens row 0, a true row. Its cells start
+* The whole bank (gelram_bank: ctrl, row decoder, wordline and quarter-replica drivers, SAN/SAP
+* drivers, 16 drawn columns, extracted) opens row 0, a true row. Its cells start
 * full (VARY) in even columns and empty (0 V) in odd columns; every other cell holds VBLEQ.
 * The signal is |BL - BLB| of each column at the instant SEN crosses VARY/2 (design review R12:
 * the wordline kick is in it; case 2 of the second review: SEN is the circuit's own, not a typed time).
@@ -15,10 +15,10 @@ VROW rowen 0 PWL(0 0 5n 0 5.1n {vdd})
 XB vary vpp 0 vbleq 0 0 0 0 rowen 0 0 0 0 0 0 0 0 0 0 dr0 dr1 dr2 dr3 gelram_bank
 * known start: control latch closed (no wordline up), cells of row 0 written full / empty
 .ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd}
-+ v(xb.xcol0.xc0.sn)={vdd} v(xb.xcol1.xc0.sn)=0 v(xb.xcol2.xc0.sn)={vdd} v(xb.xcol3.xc0.sn)=0
-+ v(xb.xcol4.xc0.sn)={vdd} v(xb.xcol5.xc0.sn)=0 v(xb.xcol6.xc0.sn)={vdd} v(xb.xcol7.xc0.sn)=0
-+ v(xb.xcol8.xc0.sn)={vdd} v(xb.xcol9.xc0.sn)=0 v(xb.xcol10.xc0.sn)={vdd} v(xb.xcol11.xc0.sn)=0
-+ v(xb.xcol12.xc0.sn)={vdd} v(xb.xcol13.xc0.sn)=0 v(xb.xcol14.xc0.sn)={vdd} v(xb.xcol15.xc0.sn)=0
++ v(xb.xcol0.xc0_sn)={vdd} v(xb.xcol1.xc0_sn)=0 v(xb.xcol2.xc0_sn)={vdd} v(xb.xcol3.xc0_sn)=0
++ v(xb.xcol4.xc0_sn)={vdd} v(xb.xcol5.xc0_sn)=0 v(xb.xcol6.xc0_sn)={vdd} v(xb.xcol7.xc0_sn)=0
++ v(xb.xcol8.xc0_sn)={vdd} v(xb.xcol9.xc0_sn)=0 v(xb.xcol10.xc0_sn)={vdd} v(xb.xcol11.xc0_sn)=0
++ v(xb.xcol12.xc0_sn)={vdd} v(xb.xcol13.xc0_sn)=0 v(xb.xcol14.xc0_sn)={vdd} v(xb.xcol15.xc0_sn)=0
 * KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
 * lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
 .options method=gear reltol=1e-4 klu rshunt=1e12

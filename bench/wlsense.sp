@@ -32,15 +32,15 @@ adac_out [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_ro
 XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3
 + dr0 dr1 dr2 dr3 gelram_bank
 * known start: control latch closed, row 5 holding the checkerboard
-.ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd} v(xb.xcol0.xc5.sn)={vdd} v(xb.xcol1.xc5.sn)=0
-+ v(xb.xcol2.xc5.sn)={vdd} v(xb.xcol3.xc5.sn)=0 v(xb.xcol4.xc5.sn)={vdd} v(xb.xcol5.xc5.sn)=0 v(xb.xcol6.xc5.sn)={vdd}
-+ v(xb.xcol7.xc5.sn)=0 v(xb.xcol8.xc5.sn)={vdd} v(xb.xcol9.xc5.sn)=0 v(xb.xcol10.xc5.sn)={vdd} v(xb.xcol11.xc5.sn)=0
-+ v(xb.xcol12.xc5.sn)={vdd} v(xb.xcol13.xc5.sn)=0 v(xb.xcol14.xc5.sn)={vdd} v(xb.xcol15.xc5.sn)=0
+.ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd} v(xb.xcol0.xc5_sn)={vdd} v(xb.xcol1.xc5_sn)=0
++ v(xb.xcol2.xc5_sn)={vdd} v(xb.xcol3.xc5_sn)=0 v(xb.xcol4.xc5_sn)={vdd} v(xb.xcol5.xc5_sn)=0 v(xb.xcol6.xc5_sn)={vdd}
++ v(xb.xcol7.xc5_sn)=0 v(xb.xcol8.xc5_sn)={vdd} v(xb.xcol9.xc5_sn)=0 v(xb.xcol10.xc5_sn)={vdd} v(xb.xcol11.xc5_sn)=0
++ v(xb.xcol12.xc5_sn)={vdd} v(xb.xcol13.xc5_sn)=0 v(xb.xcol14.xc5_sn)={vdd} v(xb.xcol15.xc5_sn)=0
 * KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
 * lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .save v(vary) v(vpp) v(vbleq) v(clk) v(act) v(rowen) v(xb.wl5)
-+ v(xb.xcol0.xc5.sn) v(xb.xcol1.xc5.sn) v(xb.xcol2.xc5.sn) v(xb.xcol3.xc5.sn) v(xb.xcol4.xc5.sn) v(xb.xcol5.xc5.sn) v(xb.xcol6.xc5.sn) v(xb.xcol7.xc5.sn) v(xb.xcol8.xc5.sn) v(xb.xcol9.xc5.sn) v(xb.xcol10.xc5.sn) v(xb.xcol11.xc5.sn) v(xb.xcol12.xc5.sn) v(xb.xcol13.xc5.sn) v(xb.xcol14.xc5.sn) v(xb.xcol15.xc5.sn)
++ v(xb.xcol0.xc5_sn) v(xb.xcol1.xc5_sn) v(xb.xcol2.xc5_sn) v(xb.xcol3.xc5_sn) v(xb.xcol4.xc5_sn) v(xb.xcol5.xc5_sn) v(xb.xcol6.xc5_sn) v(xb.xcol7.xc5_sn) v(xb.xcol8.xc5_sn) v(xb.xcol9.xc5_sn) v(xb.xcol10.xc5_sn) v(xb.xcol11.xc5_sn) v(xb.xcol12.xc5_sn) v(xb.xcol13.xc5_sn) v(xb.xcol14.xc5_sn) v(xb.xcol15.xc5_sn)
 + v(xb.bl0) v(xb.blb0) v(xb.bl1) v(xb.blb1) v(xb.bl2) v(xb.blb2) v(xb.bl3) v(xb.blb3) v(xb.bl4)
 + v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7) v(xb.bl8) v(xb.blb8)
 + v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11) v(xb.bl12) v(xb.blb12)
@@ -73,7 +73,7 @@ meas tran t_wl2 when v(xb.wl5)=$&vwh fall=2
 let reset_wl_hold_ns = (t_wl2 - 336n) * 1e9
 let reset_cells_wrong_side = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran vsn find v(xb.xcol{$c}.xc5.sn) at=450n
+  meas tran vsn find v(xb.xcol{$c}.xc5_sn) at=450n
   let one = (5 + $c) - 2*floor((5 + $c)/2)
   if one > 0.5
     if vsn < vq

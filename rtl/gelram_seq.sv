@@ -8,25 +8,28 @@
 //   ACT r : BRA <= r, ROWEN <= 1                                         RD/WR/PRE at k+2 (tRCD = tRAS = 2)
 //   RD  w : LPRE_N <= 1, CSL[w] <= 1    DOUT <= DR, CSL <= 0, LPRE_N <= 0   k+2
 //   WR  w : LPRE_N, WE <= 1, DW <= DIN, CSL[w] <= 1   CSL, WE, LPRE_N <= 0  k+2 (PRE: k+1+tWR)
-//   PRE   : ROWEN <= 0                                                   ACT/REF at k+1 (tRP = 1)
-//   REF   : BRA <= rcnt, ROWEN <= 1     (busy)   k+2: ROWEN <= 0, rcnt++  k+3
+//   PRE   : ROWEN <= 0                                                   ACT/REF at k+2 (tRP = 2)
+//   REF   : BRA <= rcnt, ROWEN <= 1     (busy)   k+2: ROWEN <= 0, rcnt++  k+4 (tRP after the auto-PRE)
 //
 // REFUSED is a one-cycle pulse, and nothing else changes, for a command while a sequence runs,
-// ACT/REF with a row open, RD/WR/PRE with none open, RD/WR/PRE before tRCD/tRAS, and two or more
-// strobes at once. IDLE is high when no sequence runs (a row may be open; CLK may stop).
+// ACT/REF with a row open, RD/WR/PRE with none open, RD/WR/PRE before tRCD/tRAS, ACT/REF before
+// tRP (the edge after a PRE or a REF's auto-PRE), and two or more
+// strobes at once. IDLE is high when no sequence runs, tRP included (a row may be open; CLK may
+// stop).
 //
-// Registers (30 flops, 6 clock gates):
-//   on CLK, always clocked (they change in every ACT-PRE cycle): ROWEN, early (tRCD/tRAS)     2
+// Registers (31 flops, 6 clock gates):
+//   on CLK, always clocked (they change in every ACT-PRE cycle): ROWEN, early (tRCD/tRAS),
+//     late (tRP)                                                                              3
 //   on gclk_seq (u_cg_seq on CLK): reset synchroniser (2), ref1, ref2 (REF phases), busy
-//     (IDLE = ~busy), REFUSED; enabled by a strobe that is not an accepted ACT or PRE, busy,
+//     (IDLE = ~(busy | late)), REFUSED; enabled by a strobe that is not an accepted ACT or PRE, busy,
 //     REFUSED, or the synchroniser not yet released                                           6
 //   on gclk_seq (their enables imply en_seq): {CSL[3:0], WE, LPRE_N} on RD/WR and their end
 //     edge; DW on WR; DOUT on a RD's end edge; refresh counter on the REF's auto-PRE edge      18
 //   on CLK: BRA on ACT/REF                                                                    4
-// An ACT-PRE cycle therefore clocks ROWEN, early and two gate latches (u_cg_seq, u_cg_bra) at
-// each of its three edges, and BRA once; an idle edge clocks the same two flops and two latches.
+// An ACT-PRE cycle therefore clocks ROWEN, early, late and two gate latches (u_cg_seq, u_cg_bra) at
+// each of its three edges, and BRA once; an idle edge clocks the same three flops and two latches.
 // Every register is reset to 0 (the kit's sg13g2_dfrbp has a reset, no set), so the active-low
-// LPRE_N is low (precharging) and IDLE (= ~busy) is high in reset.
+// LPRE_N is low (precharging) and IDLE is high in reset.
 module gelram_seq (
   input  wire       CLK,
   input  wire       RST_N,     // asynchronous assert, synchronous release
@@ -62,12 +65,14 @@ module gelram_seq (
 
   // ---- state and timer flops -----------------------------------------------------------
   reg early;   // set by ACT: the next edge is before tRCD/tRAS
+  reg late;    // set by PRE or a REF's auto-PRE: the next edge is before tRP (revision 2: the
+               // LV equalizer needs two cycles at ss, -40 C; design review S3)
   reg ref1;    // REF phase 1 (edge k+1): busy
   reg ref2;    // REF phase 2 (edge k+2): auto-PRE, counter + 1
   reg busy;    // a sequence runs at the next edge (RD/WR end, REF phases)
   reg [3:0] rcnt;
 
-  assign IDLE = ~busy;
+  assign IDLE = ~(busy | late);   // a precharge's tRP counts as part of a sequence
 
   // ---- command decode ------------------------------------------------------------------
   // exactly one strobe (two or more at once are refused)
@@ -78,24 +83,26 @@ module gelram_seq (
   wire one   = any & ~multi;
   wire free = one & ~busy;
 
-  wire acc_act = free & ACT & ~ROWEN;          // tRP = 1: nothing to wait for after PRE
-  wire acc_ref = free & REF & ~ROWEN;
+  wire acc_act = free & ACT & ~ROWEN & ~late;  // tRP = 2
+  wire acc_ref = free & REF & ~ROWEN & ~late;  // tRP = 2
   wire acc_rd  = free & RD  &  ROWEN & ~early; // tRCD = 2
   wire acc_wr  = free & WR  &  ROWEN & ~early; // tRCD = 2
   wire acc_pre = free & PRE &  ROWEN & ~early; // tRAS = 2; tWR met: a WR's k+1 is busy
   wire acc_rw  = acc_rd | acc_wr;
   wire acc     = acc_act | acc_ref | acc_rw | acc_pre;
 
-  // ROWEN and early change in every ACT-PRE cycle: on CLK itself, whose pin load the clock
+  // ROWEN, early and late change in every ACT-PRE cycle: on CLK itself, whose pin load the clock
   // driver carries, rather than behind a gate whose output would charge it from VDD.
   always @(posedge CLK or negedge rst_n)
     if (!rst_n) begin
       ROWEN   <= 1'b0;
       early   <= 1'b0;
+      late    <= 1'b0;
     end else begin
       if (acc_act | acc_ref)      ROWEN <= 1'b1;
       else if (acc_pre | ref2)    ROWEN <= 1'b0;
       early   <= acc_act;
+      late    <= acc_pre | ref2;
     end
 
   // The rest of the state holds still through ACT-PRE cycles and idle edges. With en_seq low

@@ -20,6 +20,9 @@
 * leakage against L 1 (0.51 vs 1.0 pA) while restore stays 2.2x inside 15 ns
 XM1 BL WL SN VSS sg13_hv_nmos w=0.3u l=3u ng=1 m=1
 * storage capacitor: cap_cmim 6 x 6 um, 1.5 fF/um2 x 36 um2 + 40 aF/um x 24 um = 55.0 fF
-* (49.6 fF bcs, 60.4 fF wcs); top plate (PLUS) on SN, bottom plate (MINUS) on VSS
-XC1 SN VSS cap_cmim w=6u l=6u m=1
+* (49.6 fF bcs, 60.4 fF wcs); top plate (PLUS, TopMetal1) on VSS, bottom plate (MINUS, Metal5) on SN,
+* as drawn (layout/column.py): each cell's own Metal5 plate takes a short via stack down to its access
+* device, and one TopMetal1 sheet is every cell's VSS plate (SN on the top plate would need TopMetal1,
+* 1.64 um wide and spaced, to leave each capacitor for a via outside it)
+XC1 VSS SN cap_cmim w=6u l=6u m=1
 .ends gelram_cell

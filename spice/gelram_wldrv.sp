@@ -20,7 +20,7 @@
 * Charge (bench shifter, tt): 134 fC from VPP per up-and-down pair beyond the load's, against
 * 338 fC for the first cut (NA/NB W 6, keepers W 0.3 L 4, W 2 boosts, two 3-stage arming chains).
 * Every HV device whose gate swings to VPP has L >= 0.6 um; NA/NB gates see VARY only (L 0.45).
-.subckt gelram_wldrv IN OUT VARY VPP VSS
+.subckt gelram_wldrv IN OUT VARY VPP VSS s=1
 * input stage on VARY. Both pull-down gates rise fast (strong PMOS) and fall slowly (long NMOS):
 * a pull-down NMOS is released only slowly, so it still holds its drain at 0 while the other
 * side's edge couples in through the PMOS gates; with fast releases A and B dipped to -0.66 V
@@ -55,6 +55,6 @@ XIXN X OUT VSS VSS sg13_hv_nmos w=0.15u l=2u ng=1 m=1
 * L 0.6 + 40 fF). At ss -40 C, VPP 3.0: wordline 1.18/1.21 ns rise/fall (limit 1.5), edges
 * 1.42/0.61 ns (limit 2); EQV 1.28/1.33 ns (limit 3). P 1.4/N 1.0 saved 7 fC more but its rise
 * edge reached 2.0 ns at fs.
-XOP OUT A VPP VPP sg13_hv_pmos w=1.6u l=0.6u ng=1 m=1
-XON OUT A VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 m=1
+XOP OUT A VPP VPP sg13_hv_pmos w={1.6u*s} l=0.6u ng=1 m=1
+XON OUT A VSS VSS sg13_hv_nmos w={1.2u*s} l=0.6u ng=1 m=1
 .ends gelram_wldrv

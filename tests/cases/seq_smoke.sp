@@ -34,7 +34,7 @@ ard [s_sel s_nwe] s_rd and_ideal
 adac_bank [s_q0 s_q1 s_q2 s_q3] [dr0 dr1 dr2 dr3] bridge_out
 
 .control
-tran 1n 4400n
+tran 1n 4700n
 * decode the status bits at the end of the run (static after DONE)
 let last = length(time) - 1
 let th = v(vary)[last]/2
