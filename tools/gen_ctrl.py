@@ -53,6 +53,16 @@ def chain(name, a, y, stages, l, cap_l, why):
         prev = nxt
 
 
+def nand4(name, a, b, c, d, y, why=""):
+    w(f"* {y} = NAND({a}, {b}, {c}, {d}){'  ' + why if why else ''}")
+    for k, g in zip("abcd", (a, b, c, d)):
+        w(f"XP{name}{k} {y} {g} VARY VARY {P} w=0.5u l=0.13u ng=1 m=1")
+    w(f"XN{name}a {y} {a} {name}_s1 VSS {N} w=0.8u l=0.13u ng=1 m=1")
+    w(f"XN{name}b {name}_s1 {b} {name}_s2 VSS {N} w=0.8u l=0.13u ng=1 m=1")
+    w(f"XN{name}c {name}_s2 {c} {name}_s3 VSS {N} w=0.8u l=0.13u ng=1 m=1")
+    w(f"XN{name}d {name}_s3 {d} VSS VSS {N} w=0.8u l=0.13u ng=1 m=1")
+
+
 def nand3(name, a, b, c, y, why=""):
     w(f"* {y} = NAND({a}, {b}, {c}){'  ' + why if why else ''}")
     for k, g in zip("abc", (a, b, c)):
@@ -112,18 +122,24 @@ inv("sn2", "sd_b", "SEN", wn="1u", wp="2u")
 nand2("sp1", "sd", "sd2", "SEP_N", why="SEP_N falls after SEN rises and rises as SEN falls")
 chain("dlr", "SEN", "restored", 2, "4u", "2u",
       "restore delay, ~15 ns at tt: SEN to 'restored', the cells being back at the rails")
-w("* EQ = not (ROWEN or WLEN or RWL seen high or SEN) and SEP_N: rises only once the wordline is")
-w("* down and both common-source drivers are off (SEN low, SEP_N high; design review S6)")
+w("* EQ = not (ROWEN or WLEN or RWL seen high) and SEN seen low and SEP_N seen high: rises only once")
+w("* the wordline is down and both common-source drivers are off (design review S6). The two")
+w("* detectors are skewed inverters, so EQ waits for SEN below ~0.3 VARY and SEP_N above ~0.7 VARY:")
+w("* with plain gates EQ rose only 0.02 ns after SEN's 10% at tt (pattern, first run)")
+w("XPse0 sen_lo SEN VARY VARY sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1")
+w("XNse0 sen_lo SEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
+w("XPsp2 sepn_b SEP_N VARY VARY sg13_lv_pmos w=1u l=0.13u ng=1 m=1")
+w("XNsp2 sepn_b SEP_N VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1")
+inv("sp3", "sepn_b", "sep_hi")
 nor2("e1", "rowen_i", "wlq", "eq_a")
-nor2("e2", "a", "SEN", "eq_b")
-nand3("e3", "eq_a", "eq_b", "SEP_N", "eq_n")
+nand4("e3", "eq_a", "rwl_n", "sen_lo", "sep_hi", "eq_n")
 w("* EQ driver: 16 columns x (short W 3 + 2 x precharge W 0.5, L 0.13) + the SAN/SAP equalizers +")
 w("* ~30 fF of wire, ~0.2 pF: P 4 / N 2 rise and fall in ~0.3 ns at tt")
 w("XPe4 EQ eq_n VARY VARY sg13_lv_pmos w=4u l=0.13u ng=2 m=1")
 w("XNe4 EQ eq_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1")
-inv("se0", "SEN", "sen_n", why="EQS = dls_0 and not SEN and SEP_N: dls_0 (the sense delay's first, inverted stage) falls")
-w("* midway between RWL seen high and SEN; SEN low and SEP_N high keep it low while a driver is on")
-nand3("e5", "dls_0", "sen_n", "SEP_N", "eqs_n")
+w("* EQS = dls_0 and SEN seen low and SEP_N seen high: dls_0 (the sense delay's first, inverted stage)")
+w("* falls midway between RWL seen high and SEN; the detectors keep EQS low while a driver is on")
+nand3("e5", "dls_0", "sen_lo", "sep_hi", "eqs_n")
 inv("e6", "eqs_n", "EQS", wn="0.5u", wp="1u", why="EQS driver: the sadrv equalizers' 14 um of gate and ~20 fF of wire")
 w(".ends gelram_ctrl")
 open(sys.argv[1] if len(sys.argv) > 1 else "spice/gelram_ctrl.sp", "w").write("\n".join(out) + "\n")
