@@ -30,6 +30,18 @@ Runs are `signoff sim signoff/gelram.toml BENCH --corner C` unless another comma
 | 21 | bench/pattern.sp | `meas ... find v(bl)-v(blb)` failed. | meas takes a vector, not an expression. | The splits are `let` vectors first. |
 | 22 | share, wlsense, pattern at 85 C | The operating point failed at fast and fs ("timestep too small"). | rshunt 1e14 no longer steadied the isolated storage nodes at 85 C. | rshunt 1e12 in these decks (about 1 pA a node, 0.1 mV on a cell over a run); standby and energy, typical only, keep 1e14. |
 
+## Stage 2 (issue 6): revision 2, the corners closed, the column drawn
+
+| # | block | what failed | cause | fix |
+|---|---|---|---|---|
+| 23 | gelram_seq | Folding the tRCD/tRAS flop and the new tRP flop into one timer flop (early and late told apart by ROWEN) raised the sequencer's ACT-PRE energy from 1.10 to 1.29 pJ, though its idle edges fell from 0.34 to 0.27 pJ a cycle. | The decode that rebuilds early and late from ROWEN and the timer toggles more gates at each strobe than the flop it saves. | Two flops, early and late, kept (scratch run of the sequencer alone, `signoff sim` at tt, per-cell supply split). |
+| 24 | gelram_ctrl, gelram_sadrv | History bench at slow: SAN and SAP dropped ~140 mV below the floating bitlines as EQ fell, and the latches drew both lines of every pair down (the reference line by ~70 mV before SEN); the column bench showed the same. | One gate, EQ, for the bitline and the SAN/SAP equalizers: the W 12 SAN-SAP short's gate charge lands on SAN and SAP, whose capacitance is small. | EQS, the SAN/SAP equalizers' own gate, stays high until midway through the sense delay: the common sources stay at VBLEQ while the cells share (column signal at sf 126.4 to 140.3 mV). |
+| 25 | gelram_ctrl | With EQS rising with EQ at precharge, the bitline pairs kept 76 mV of split when the next activate began (history, slow; 20.6 mV before EQS). | SAN and SAP met at VBLEQ first, and each latch clamped its lines to them, so the W 3 short, whose Vgs is VARY/2 over a source at VARY/2, equalized in subthreshold (design review S3). | EQS is a latch set ~2 ns after EQ rises: the bitline shorts act first, with their sources still near the rails: 4.05 mV left at slow, signal_hist 174 mV (history, slow, 2026-12-24); the 1 mV aim of the architecture is not reached. |
+| 26 | gelram_ctrl | EQ rose only 0.02 ns after SEN fell below 10% of VARY at tt (pattern.eq_after_sen_ns, design review S6). | The EQ gate read SEN and SEP_N through plain gates, switching at half VARY. | Skewed detectors: EQ waits for SEN below ~0.3 VARY and SEP_N above ~0.7 VARY (0.10 ns after SEP_N's 90% at fast, 0.41 ns at slow). |
+| 27 | bench/history.sp | Eight activates took 13 minutes at tt. | The whole bank with the sequencer as transistors over 1.06 us at a 0.5 ns step. | Five activates (four measured after an opposite polarity), 1 ns step: ~8 minutes. |
+| 28 | bench/column.sp (first cut) | 130 mV at tt, with the pair at 0.38 V before the wordline rose. | SAN and SAP carried one latch, so the W 12 SAN-SAP short's charge at EQ's fall dropped them to 0.2 V. | The other 15 columns (their cells on the two wordlines used, eq, latch, drawn wire) and their wordline, EQ, SAN and SAP wire beside the drawn column. |
+| 29 | bench/offset.sp | Every run stopped with a fatal ngspice error. | The deck .included gelram_sa.sp and gelram_eq.sp beside gelram_column.sp, which includes them itself: two definitions of each. | The deck takes them from gelram_column.sp's own includes. |
+
 ## Energy per cycle (specification row 5, limit 4 pJ at typical): attempts
 
 | attempt | change | e_cycle_pj | VARY / VPP (pJ) | run |
@@ -60,6 +72,13 @@ starts to fall (sampled at 90% it read the gates' kick, 11 mV, as a leftover; th
 so the next attempt should confirm its figure at reltol 1e-4.
 
 ## Tool traps met (not design failures)
+
+- Stage 2: signoff names the extracted column's inner nets as the schematic's only at the deck's top
+  level (bench/column.sp probes v(xcol.xc0.sn)); inside the bank (xb.xcol0...) the extracted net
+  is xc0_sn, as `signoff help drawn` says the flat netlist names it. The bank decks probe
+  v(xb.xcol0.xc0_sn), so they need the extracted column (`--schematic` would not find it).
+- Stage 2: two `signoff sim` runs on one configuration at once refuse to share a run folder; each
+  needs its own `--out`.
 
 - d_cosim with Icarus: in the first wlsense host, which counted falling clock edges to place its
   commands, the second ACT came one cycle early at fs only (ROWEN up at 311 ns instead of 331 ns),
