@@ -1,16 +1,16 @@
 * column: charge-sharing signal of the drawn column (signoff/column.toml runs it on the extracted netlist)
 * The column alone (XCOL; signoff puts the extracted gelram_column in its place) with the schematic
 * periphery that times it in the bank: ctrl, the SAN/SAP drivers, the row decoder and a wordline driver
-* on each of the two wordlines used, and the quarter replica wordline that fires SEN (design review S7:
-* the drawn wordlines are Metal1, so the replica's RC tracks them).
+* on each of the two wordlines used, and the wordlines' far-end detector (gelram_wldet) that fires SEN
+* (revision 2; design review S7: the drawn wordlines are Metal1, so the far end follows the near end).
 * The other 15 columns sit beside it as schematic leaves (othercol: the cells on WL0 and WL1, eq and
 * latch, with the drawn bit line's wire), so that the wordlines, EQ, SAN and SAP carry the bank's load
 * (SAN/SAP alone, the W 12 SAN-SAP equalizer's charge drops them to 0.2 V when EQ falls, and the latch
 * pulls the pair down before the wordline rises). Wire per column from the extraction (parasitics c,
 * build/extracted/gelram_column.spice, 2026-12-24): a wordline 2.32 fF (WL0..WL15 2.21 to 2.37), EQ
 * 2.36 fF, SAN and SAP 2.28 fF, BL 11.6 fF, BLB 11.4 fF. So 15 x 2.32 = 34.8 fF on each used
-* wordline, 15 x 2.36 = 35.4 fF on EQ, 15 x 2.28 = 34.2 fF on SAN and on SAP; the quarter replica
-* (4 gelram_cell gates) carries 16 x 2.32 / 4 = 9.3 fF.
+* wordline, 15 x 2.36 = 35.4 fF on EQ, 15 x 2.28 = 34.2 fF on SAN and on SAP; the detector's line
+* WLUP_N carries the bank's 25 fF estimate (tools/gen_bank.py).
 * Two activates, tRAS and tRP of 2 cycles of the 50 MHz command clock (40 ns each):
 *   row 0 (true cell on BL) written full, ACT at 5 ns, PRE at 45 ns;
 *   row 1 (anti cell on BLB) written empty, ACT at 85 ns (RA0 changed while WLEN is low), PRE at 125 ns.
@@ -24,6 +24,7 @@
 .include spice/gelram_ctrl.sp
 .include spice/gelram_sadrv.sp
 .include spice/gelram_wldrv.sp
+.include spice/gelram_wldet.sp
 .include spice/gelram_rowdec.sp
 VARY vary 0 {vdd}
 VPP vpp 0 {vpp}
@@ -37,18 +38,14 @@ VLIOB liob 0 {vdd}
 * the drawn column
 XCOL bl blb wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eql vbleq san sap csl lio liob 0 gelram_column
 * control, SAN/SAP drivers, row decoder (SEL0, SEL1 used), wordline drivers of rows 0 and 1
-XCTRL rowen rwl eql eqs wlen sen sep_n vary 0 gelram_ctrl
+XCTRL rowen wlup_n eql eqs wlen sen sep_n vary 0 gelram_ctrl
 XSAD sen sep_n eqs san sap vbleq vary 0 gelram_sadrv
 XDEC ra0 0 0 0 wlen sel0 sel1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ra0l vary 0 gelram_rowdec
 XWD0 sel0 wl0 vary vpp 0 gelram_wldrv
 XWD1 sel1 wl1 vary vpp 0 gelram_wldrv
-* quarter replica wordline
-XWDR wlen rwl vary vpp 0 gelram_wldrv s=0.25
-XRC0 vbleq rwl 0 gelram_cell
-XRC1 vbleq rwl 0 gelram_cell
-XRC2 vbleq rwl 0 gelram_cell
-XRC3 vbleq rwl 0 gelram_cell
-CRW rwl 0 9.3f
+* the wordlines' far-end detector on its line (the bank's 25 fF estimate of WLUP_N's wire)
+XDET wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlup_n 0 gelram_wldet
+CWU wlup_n 0 25f
 * the other 15 columns, schematic leaves with this column's extracted bit-line wire: a cell on WL0
 * (bit line) and on WL1 (complement), the equalizer and the latch; and their wordline and EQ wire
 .subckt othercol wl0 wl1 eql vbleq san sap
@@ -84,7 +81,7 @@ CSAP sap 0 34.2f
 * rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run) lets the operating point solve the
 * isolated storage nodes at 85 C, as in bench/share.sp
 .options method=gear reltol=1e-4 klu rshunt=1e12
-.save v(vary) v(rowen) v(sen) v(bl) v(blb) v(wl0) v(wl1) v(rwl) v(eql)
+.save v(vary) v(rowen) v(sen) v(bl) v(blb) v(wl0) v(wl1) v(wlup_n) v(eql)
 .control
 tran 10p 150n
 meas tran vd avg v(vary) from=0 to=1n

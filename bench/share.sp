@@ -1,5 +1,5 @@
 * share: charge-sharing signal of a full and an empty cell, sampled when ctrl's own SEN rises
-* The whole bank (gelram_bank: ctrl, row decoder, wordline and quarter-replica drivers, SAN/SAP
+* The whole bank (gelram_bank: ctrl, row decoder, wordline drivers, far-end detector, SAN/SAP
 * drivers, 16 drawn columns, extracted) opens row 0, a true row. Its cells start
 * full (VARY) in even columns and empty (0 V) in odd columns; every other cell holds VBLEQ.
 * The signal is |BL - BLB| of each column at the instant SEN crosses VARY/2 (design review R12:

@@ -1,4 +1,5 @@
-* shifter: one gelram_wldrv into a wordline (16 gelram_cell + 20 fF of wire), IN up and down once
+* shifter: one gelram_wldrv into a wordline (16 gelram_cell, 37 fF of drawn wire and the far-end
+* detector's gate, as in the bank), IN up and down once
 *
 * Prints: t_rise_ns, t_fall_ns (IN 50% to OUT 50%), e_rise_ns, e_fall_ns (OUT 10-90% edges),
 * q_flip_fc (VPP charge of one up-and-down flip pair less the charge that the load took,
@@ -10,6 +11,8 @@
 * Timeline: IN low to 10 ns, high 10-110 ns, low 110-210 ns. Flip windows 9-40 ns and 109-140 ns;
 * static windows 80-110 ns (IN high) and 180-210 ns (IN low).
 
+.include spice/gelram_cell.sp
+* (gelram_cell is no longer a library leaf since the column is drawn: its schematic is included here)
 .param vary={vdd}
 VARY vary 0 {vdd}
 VPP vpp 0 {vpp}
@@ -34,12 +37,14 @@ XC12 0 wl 0 gelram_cell
 XC13 0 wl 0 gelram_cell
 XC14 0 wl 0 gelram_cell
 XC15 0 wl 0 gelram_cell
-* wordline wire, estimate
-CWIRE wl 0 20f
+* wordline wire: 16 x 2.32 fF, extracted across each drawn column (signoff/column.toml, parasitics c)
+CWIRE wl 0 37.1f
+* the far-end detector's NMOS on this wordline (its line held at VARY, its idle state)
+XDET wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vary 0 gelram_wldet
 
 .option method=gear reltol=1e-4
 .save v(in) v(out) v(vpp) v(vary) i(VPP) i(VSENSE)
-+ v(xdrv.inb) v(xdrv.inn) v(xdrv.a) v(xdrv.b) v(xdrv.am) v(xdrv.bm) v(xdrv.x)
++ v(xdrv.inb) v(xdrv.inn) v(xdrv.a) v(xdrv.b) v(xdrv.am) v(xdrv.bm) v(xdrv.x) v(xdrv.ka) v(xdrv.kb)
 
 .control
 tran 10p 210n
@@ -124,9 +129,10 @@ if ilo_na > ihi_na
 end
 * |Vgs| of every HV device in the driver, from its node voltages. NMOS (source at 0): ON (gate
 * A), IXN (gate OUT), NA (gate INN), NB (gate INB). PMOS with source at VPP: PA (gate B), PB and
-* OP (gate A), PAE (gate X), PBE and IXP (gate OUT). The boost devices PAB (gate B, source AM) and
-* PBB (gate A, source BM) use their sources. max(a, b) is written (a + b + |a - b|)/2. Nodes that
-* ring below 0 count (gate overstress).
+* OP (gate A), PAE (gate X), PBE and IXP (gate OUT); the keeper legs PAL and PBL (gate VSS: VPP).
+* The boost devices PAB (gate B, source AM) and PBB (gate A, source BM) and the keeper switches PA
+* (gate B, source KA) and PB (gate A, source KB) use their sources. max(a, b) is written
+* (a + b + |a - b|)/2. Nodes that ring below 0 count (gate overstress).
 let vp = v(vpp)
 let vgs_n = vecmax(v(xdrv.a))
 let vgs_n = (vecmax(v(out)) + vgs_n + abs(vecmax(v(out)) - vgs_n))/2
@@ -138,6 +144,9 @@ let vgs_p = (vecmax(vp - v(xdrv.x)) + vgs_p + abs(vecmax(vp - v(xdrv.x)) - vgs_p
 let vgs_p = (vecmax(vp - v(out)) + vgs_p + abs(vecmax(vp - v(out)) - vgs_p))/2
 let vgs_p = (vecmax(abs(v(xdrv.b) - v(xdrv.am))) + vgs_p + abs(vecmax(abs(v(xdrv.b) - v(xdrv.am))) - vgs_p))/2
 let vgs_p = (vecmax(abs(v(xdrv.a) - v(xdrv.bm))) + vgs_p + abs(vecmax(abs(v(xdrv.a) - v(xdrv.bm))) - vgs_p))/2
+let vgs_p = (vecmax(vp) + vgs_p + abs(vecmax(vp) - vgs_p))/2
+let vgs_p = (vecmax(abs(v(xdrv.b) - v(xdrv.ka))) + vgs_p + abs(vecmax(abs(v(xdrv.b) - v(xdrv.ka))) - vgs_p))/2
+let vgs_p = (vecmax(abs(v(xdrv.a) - v(xdrv.kb))) + vgs_p + abs(vecmax(abs(v(xdrv.a) - v(xdrv.kb))) - vgs_p))/2
 let hv_vgs_max = (vgs_n + vgs_p + abs(vgs_n - vgs_p))/2
 echo "t_rise_ns = $&t_rise_ns"
 echo "t_fall_ns = $&t_fall_ns"

@@ -9,6 +9,13 @@
 * reset_cells_wrong_side counts the cells of row 5 that are no longer on their checkerboard side of
 * VBLEQ once the bank has closed the row by itself; reset_wl_hold_ns is how long the wordline stayed
 * up after the reset (the bank keeps it until the activate has restored).
+* The order at both activates (design review case 1 and row 4's premise): eq_lead_ns, from EQ
+* (the bank's EQL, on VARY) below 10% of VARY to the wordline passing 10% of VPP; sen_after_wl_ns,
+* from the wordline above 90% of VPP to SEN passing 10% of VARY. Each is the smaller of the two
+* activates and must be >= 0: the cells open only onto released bitlines, and the latch fires only
+* on a wordline that is fully up (VARY 1.32 V with VPP 3.0 V speeds the logic against the wordline).
+* Each output of the host to the bank passes a kit sg13g2_buf_1 on VARY (design review S5: a real
+* source impedance; ~4.0 kOhm rising, 3.2 kOhm falling at tt, as pattern_host_io.sp).
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
 VARY vary 0 {vdd}
@@ -25,13 +32,31 @@ ahost [d_pre d_act d_rst_n d_dr3 d_dr2 d_dr1 d_dr0 d_clk]
 + [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0] host
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wlsense_host.vvp"]
 adac_out [d_dw3 d_dw2 d_dw1 d_dw0 d_we d_lpre_n d_csl3 d_csl2 d_csl1 d_csl0 d_rowen d_bra3 d_bra2 d_bra1 d_bra0]
-+ [dw3 dw2 dw1 dw0 we lpre_n csl3 csl2 csl1 csl0 rowen bra3 bra2 bra1 bra0] bridge_out
++ [h_dw3 h_dw2 h_dw1 h_dw0 h_we h_lpre_n h_csl3 h_csl2 h_csl1 h_csl0 h_rowen h_bra3 h_bra2 h_bra1 h_bra0] bridge_out
 * bridges at VARY with 100 ps edges (the XSPICE default is 1 ns)
 .model bridge_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+* the bank's inputs: one kit buffer each (design review S5)
+XHB_dw3 dw3 h_dw3 vary 0 sg13g2_buf_1
+XHB_dw2 dw2 h_dw2 vary 0 sg13g2_buf_1
+XHB_dw1 dw1 h_dw1 vary 0 sg13g2_buf_1
+XHB_dw0 dw0 h_dw0 vary 0 sg13g2_buf_1
+XHB_we we h_we vary 0 sg13g2_buf_1
+XHB_lpre_n lpre_n h_lpre_n vary 0 sg13g2_buf_1
+XHB_csl3 csl3 h_csl3 vary 0 sg13g2_buf_1
+XHB_csl2 csl2 h_csl2 vary 0 sg13g2_buf_1
+XHB_csl1 csl1 h_csl1 vary 0 sg13g2_buf_1
+XHB_csl0 csl0 h_csl0 vary 0 sg13g2_buf_1
+XHB_rowen rowen h_rowen vary 0 sg13g2_buf_1
+XHB_bra3 bra3 h_bra3 vary 0 sg13g2_buf_1
+XHB_bra2 bra2 h_bra2 vary 0 sg13g2_buf_1
+XHB_bra1 bra1 h_bra1 vary 0 sg13g2_buf_1
+XHB_bra0 bra0 h_bra0 vary 0 sg13g2_buf_1
 XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3
 + dr0 dr1 dr2 dr3 gelram_bank
-* known start: control latch closed, row 5 holding the checkerboard
+* known start: control latch closed, row 5 holding the checkerboard. The column is a leaf simulated
+* from its extraction, which is flat with the schematic's net names: cell 5's storage node is xc5_sn
+* (xc5.sn in the schematic, so this deck does not run with --schematic)
 .ic v(xb.xctrl.wlq)=0 v(xb.xctrl.wlq_b)={vdd} v(xb.xcol0.xc5_sn)={vdd} v(xb.xcol1.xc5_sn)=0
 + v(xb.xcol2.xc5_sn)={vdd} v(xb.xcol3.xc5_sn)=0 v(xb.xcol4.xc5_sn)={vdd} v(xb.xcol5.xc5_sn)=0 v(xb.xcol6.xc5_sn)={vdd}
 + v(xb.xcol7.xc5_sn)=0 v(xb.xcol8.xc5_sn)={vdd} v(xb.xcol9.xc5_sn)=0 v(xb.xcol10.xc5_sn)={vdd} v(xb.xcol11.xc5_sn)=0
@@ -39,7 +64,7 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 * KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
 * lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
 .options method=gear reltol=1e-4 klu rshunt=1e12
-.save v(vary) v(vpp) v(vbleq) v(clk) v(act) v(rowen) v(xb.wl5)
+.save v(vary) v(vpp) v(vbleq) v(clk) v(act) v(rowen) v(xb.wl5) v(xb.eql) v(xb.sen)
 + v(xb.xcol0.xc5_sn) v(xb.xcol1.xc5_sn) v(xb.xcol2.xc5_sn) v(xb.xcol3.xc5_sn) v(xb.xcol4.xc5_sn) v(xb.xcol5.xc5_sn) v(xb.xcol6.xc5_sn) v(xb.xcol7.xc5_sn) v(xb.xcol8.xc5_sn) v(xb.xcol9.xc5_sn) v(xb.xcol10.xc5_sn) v(xb.xcol11.xc5_sn) v(xb.xcol12.xc5_sn) v(xb.xcol13.xc5_sn) v(xb.xcol14.xc5_sn) v(xb.xcol15.xc5_sn)
 + v(xb.bl0) v(xb.blb0) v(xb.bl1) v(xb.blb1) v(xb.bl2) v(xb.blb2) v(xb.bl3) v(xb.blb3) v(xb.bl4)
 + v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7) v(xb.bl8) v(xb.blb8)
@@ -67,6 +92,26 @@ let t_split_ns = (t_last - t_wl) * 1e9
 let t_act_to_split_ns = (t_last - t_act) * 1e9
 echo "t_split_ns = $&t_split_ns"
 echo "t_act_to_split_ns = $&t_act_to_split_ns"
+* the order of EQ, wordline and SEN at each activate
+let vw1 = 0.1*vp
+let vw9 = 0.9*vp
+let vs1 = 0.1*vd
+let eq_lead_ns = 1000
+let sen_after_wl_ns = 1000
+foreach k 1 2
+  meas tran t_ef when v(xb.eql)=$&vs1 fall=$k
+  meas tran t_w1 when v(xb.wl5)=$&vw1 rise=$k
+  meas tran t_w9 when v(xb.wl5)=$&vw9 rise=$k
+  meas tran t_s1 when v(xb.sen)=$&vs1 rise=$k
+  if (t_w1 - t_ef) * 1e9 < eq_lead_ns
+    let eq_lead_ns = (t_w1 - t_ef) * 1e9
+  end
+  if (t_s1 - t_w9) * 1e9 < sen_after_wl_ns
+    let sen_after_wl_ns = (t_s1 - t_w9) * 1e9
+  end
+end
+echo "eq_lead_ns = $&eq_lead_ns"
+echo "sen_after_wl_ns = $&sen_after_wl_ns"
 * the activate cut by the reset (wordline rise 2, the reset edge at 336 ns)
 meas tran vq avg v(vbleq) from=0 to=1n
 meas tran t_wl2 when v(xb.wl5)=$&vwh fall=2

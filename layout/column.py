@@ -109,7 +109,7 @@ box("m4", XC - 0.3, C0 - 0.06, XC + 0.3, YTOP + 1.3, both=False)   # VSS spine
 box("m2", XBL - 0.12, C0, XBL + 0.12, Y0 + 7 * PITCH + 1.85)       # BL and BLB
 
 # ---- eq: short BL-BLB on the axis, precharge to VBLEQ outside the pair, all gated by EQ on Metal1 -------
-dev("pc_eqs", XC - 0.405, E0, both=False)
+dev("pc_eqs", XC - 0.405, E0 + 1.0, both=False)                    # W 2 from E0 + 1: its gate tab at E0 + 3
 box("m1", XBL - 0.155, E0 + 1.345, XC - 0.175, E0 + 1.655)        # short's ends to BL / BLB
 cut("v1", XBL, E0 + 1.5)
 dev("pc_n05", 2.9, E0 + 2.5)                                        # precharge: 3.48-3.64 BL side

@@ -4,9 +4,10 @@ The bank is a hierarchy of leaves; it is .included by benches and never listed a
 import sys
 
 ROWS, COLS, BITS, WORDS = 16, 16, 4, 4
-# a wordline's wire: 2.32 fF across each drawn column (Magic extraction of layout/column.py,
-# parasitics c, signoff extract signoff/column.toml gelram_column, 2026-12-24), 16 columns, over 4
-RWL_WIRE, WL_WIRE_NOTE = "9.3f", "16 x 2.32 fF extracted across each drawn column, over 4"
+# WLUP_N, the wordline detector's line: ~74 um along the array's far edge (16 rows of the drawn
+# column, 74.14 um) and ~240 um back across the array (16 columns of 14.88 um) to ctrl, on Metal2 at
+# ~0.08 fF/um: an estimate, 25 fF, until the bank is drawn
+WLUP_WIRE = "25f"
 wl = " ".join(f"WL{r}" for r in range(ROWS))
 o = []
 o.append("* gelram_bank: the 256-bit bank, 16 rows x 16 folded columns, 4:1 mux to 4 bits")
@@ -17,22 +18,18 @@ ports = ("VARY VPP VSS VBLEQ RA0 RA1 RA2 RA3 ROWEN CSL0 CSL1 CSL2 CSL3 LPRE_N WE
          "DW0 DW1 DW2 DW3 DR0 DR1 DR2 DR3")
 o.append(f".subckt gelram_bank {ports}")
 o.append("* self-timed control: EQL (the bank's EQ line, on VARY), WLEN, SEN, SEP_N from ROWEN and the")
-o.append("* replica wordline (no net is named EQ: 'eq' is an operator in ngspice expressions)")
-o.append("XCTRL ROWEN RWL EQL EQS WLEN SEN SEP_N VARY VSS gelram_ctrl")
+o.append("* wordlines seen at their far end (no net is named EQ: 'eq' is an operator in ngspice expressions)")
+o.append("XCTRL ROWEN WLUP_N EQL EQS WLEN SEN SEP_N VARY VSS gelram_ctrl")
 sel = " ".join(f"SEL{r}" for r in range(ROWS))
 o.append("* row decoder with its address latches (hold while WLEN is high)")
 o.append(f"XDEC RA0 RA1 RA2 RA3 WLEN {sel} RA0L VARY VSS gelram_rowdec")
 o.append("* wordline drivers, 0 to VPP")
 for r in range(ROWS):
     o.append(f"XWD{r} SEL{r} WL{r} VARY VPP VSS gelram_wldrv")
-o.append("* replica wordline at quarter scale (revision 2, design review S1): a quarter of a wordline's")
-o.append("* load (4 cell gates, bitline side at VBLEQ, and a quarter of its wire) on a driver whose output")
-o.append("* inverter is a quarter as wide, so its RC and its timing track a wordline's at a quarter of the")
-o.append("* VPP charge")
-o.append("XWDR WLEN RWL VARY VPP VSS gelram_wldrv s=0.25")
-for c in range(COLS // 4):
-    o.append(f"XRC{c} VBLEQ RWL VSS gelram_cell")
-o.append(f"CRW RWL VSS {RWL_WIRE}  ; a quarter of one wordline's wire ({WL_WIRE_NOTE})")
+o.append("* the wordlines' far-end detector (revision 2: it replaces the quarter-scale replica wordline,")
+o.append("* whose VPP charge was 0.61 pJ a cycle and whose timing no longer tracked the lean driver's)")
+o.append(f"XDET {wl} WLUP_N VSS gelram_wldet")
+o.append(f"CWU WLUP_N VSS {WLUP_WIRE}  ; the detector's line, estimate (tools/gen_bank.py)")
 o.append("CEQ EQL VSS 30f  ; the EQ line runs under all 16 columns and to the SAN/SAP equalizers")
 o.append("* SAN and SAP drivers with their equalizers (on EQS, which ctrl holds high until sensing)")
 o.append("XSAD SEN SEP_N EQS SAN SAP VBLEQ VARY VSS gelram_sadrv")

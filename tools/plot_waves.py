@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-NAMES = ["ROWEN", "WL0", "RWL", "EQV", "SEN", "SAN", "SAP", "BL0", "BLB0", "BL1", "BLB1",
+NAMES = ["ROWEN", "WL0", "WLUP_N", "EQ", "SEN", "SAN", "SAP", "BL0", "BLB0", "BL1", "BLB1",
          "SN(0,0)", "SN(0,1)"]
 
 
@@ -25,9 +25,9 @@ def main():
     t = [r[0] * 1e9 for r in cols]
     y = {n: [r[2 * i + 1] for r in cols] for i, n in enumerate(NAMES)}
     fig, (a, b) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
-    for n in ["WL0", "RWL", "EQV"]:
+    for n in ["WL0"]:
         a.plot(t, y[n], label=n)
-    for n in ["ROWEN", "SEN"]:
+    for n in ["ROWEN", "WLUP_N", "EQ", "SEN"]:
         a.plot(t, y[n], "--", label=n)
     a.set_ylabel("V")
     a.legend(loc="upper right", fontsize=8, ncol=5)

@@ -35,12 +35,24 @@ Runs are `signoff sim signoff/gelram.toml BENCH --corner C` unless another comma
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
 | 23 | gelram_seq | Folding the tRCD/tRAS flop and the new tRP flop into one timer flop (early and late told apart by ROWEN) raised the sequencer's ACT-PRE energy from 1.10 to 1.29 pJ, though its idle edges fell from 0.34 to 0.27 pJ a cycle. | The decode that rebuilds early and late from ROWEN and the timer toggles more gates at each strobe than the flop it saves. | Two flops, early and late, kept (scratch run of the sequencer alone, `signoff sim` at tt, per-cell supply split). |
+| 23b | gelram_seq | BRA as a latch open while ROWEN is low (no clock gate on CLK) saved only 0.01 pJ of the ACT-PRE cycle (0.916 to 0.907 pC), though idle edges fell from 0.287 to 0.240 pC a cycle. | The gate latch it removes costs ~0.1 pC, but the latch's reset and enable logic and the mux before it toggle with every strobe. | Not taken: the gated flops stay (scratch run of the sequencer alone at tt). |
 | 24 | gelram_ctrl, gelram_sadrv | History bench at slow: SAN and SAP dropped ~140 mV below the floating bitlines as EQ fell, and the latches drew both lines of every pair down (the reference line by ~70 mV before SEN); the column bench showed the same. | One gate, EQ, for the bitline and the SAN/SAP equalizers: the W 12 SAN-SAP short's gate charge lands on SAN and SAP, whose capacitance is small. | EQS, the SAN/SAP equalizers' own gate, stays high until midway through the sense delay: the common sources stay at VBLEQ while the cells share (column signal at sf 126.4 to 140.3 mV). |
 | 25 | gelram_ctrl | With EQS rising with EQ at precharge, the bitline pairs kept 76 mV of split when the next activate began (history, slow; 20.6 mV before EQS). | SAN and SAP met at VBLEQ first, and each latch clamped its lines to them, so the W 3 short, whose Vgs is VARY/2 over a source at VARY/2, equalized in subthreshold (design review S3). | EQS is a latch set ~2 ns after EQ rises: the bitline shorts act first, with their sources still near the rails: 4.05 mV left at slow, signal_hist 174 mV (history, slow, 2026-12-24); the 1 mV aim of the architecture is not reached. |
 | 26 | gelram_ctrl | EQ rose only 0.02 ns after SEN fell below 10% of VARY at tt (pattern.eq_after_sen_ns, design review S6). | The EQ gate read SEN and SEP_N through plain gates, switching at half VARY. | Skewed detectors: EQ waits for SEN below ~0.3 VARY and SEP_N above ~0.7 VARY (0.10 ns after SEP_N's 90% at fast, 0.41 ns at slow). |
 | 27 | bench/history.sp | Eight activates took 13 minutes at tt. | The whole bank with the sequencer as transistors over 1.06 us at a 0.5 ns step. | Five activates (four measured after an opposite polarity), 1 ns step: ~8 minutes. |
 | 28 | bench/column.sp (first cut) | 130 mV at tt, with the pair at 0.38 V before the wordline rose. | SAN and SAP carried one latch, so the W 12 SAN-SAP short's charge at EQ's fall dropped them to 0.2 V. | The other 15 columns (their cells on the two wordlines used, eq, latch, drawn wire) and their wordline, EQ, SAN and SAP wire beside the drawn column. |
 | 29 | bench/offset.sp | Every run stopped with a fatal ngspice error. | The deck .included gelram_sa.sp and gelram_eq.sp beside gelram_column.sp, which includes them itself: two definitions of each. | The deck takes them from gelram_column.sp's own includes. |
+| 30 | bench/shifter.sp | Every run stopped with "unknown subckt gelram_cell" once the column became a leaf. | The bench's load instantiates cells, and gelram_cell had left the list of cells that signoff supplies. | The bench .includes spice/gelram_cell.sp itself (as offset takes the latch from the column's includes). |
+| 31 | gelram_wldrv | Output NMOS gated from VARY (a NOR of IN and a sense of A) saved ~10 fC a flip pair but gave t_fall 1.69 ns at slow (limit 1.5). | Its Vgs is VARY, not VPP: a third of the drive for the same width. | Dropped; the output inverter hangs on A (scratch runs of the shifter bench, 2026-12-24). |
+| 32 | gelram_wldrv | A boost W 0.5 gave t_fall 1.61 ns at fs; ON W 0.8 gave 1.65 ns at fs; ON W 1.1 at ng 2 gave 1.506 ns at fs. | At fs (slow PMOS, 85 C) A's rise, which turns the output NMOS on, is set by the A boost, and the output NMOS must then pull 16 gates and 37 fF of wire. | A boost W 0.6, ON W 1.1 at ng 4 (shorter fingers, less drain charge): 1.46 ns at fs (shifter, all five corners, 2026-12-24). |
+| 33 | gelram_wldrv | A smaller B boost raised hv_vgs_max to 3.74 V at sf; NB W 1.5 with keeper L 10 raised it to 4.05 V. | A weaker B rise lets A's edge couple further below VSS (entry 18); a long keeper adds gate coupling onto B. | B boost W 0.35, NB ng 2 at W 3, keepers L 5: 3.72 V at sf (the stage-1 driver gave 3.92 V). |
+| 34 | quarter replica wordline | The quarter-scale copy of the lean driver (s = 0.25 into 4 cells and 5 fF) rose and fell 0.13-0.34 ns before the real wordline at tt and slow. | A's fixed load no longer scales: in the lean driver it is small beside the output gates, so the quarter copy is lightly loaded at A. | Far-end detection (gelram_wldet): one HV NMOS at each wordline's far end into a wired NOR; the replica and its driver are gone. |
+| 35 | gelram_ctrl, WLUP_N detector | A detector PMOS W 0.15 L 0.5 saw the wordline down 3-5 ns late. | WLUP_N's rise through a minimum PMOS into the 16 detector drains and ~25 fF of wire. | PMOS W 0.3 L 0.3: the wordline seen up at 1.28-1.52 V, 0.08-0.22 ns before its 50% point, and seen down 1.2-1.9 ns after its falling 50% point with it below 11 mV (scratch deck, five corners). |
+| 36 | gelram_ctrl | Its delay chains drew 49.6 and 94 fC a cycle (the two longest). | MOS load capacitors and W 0.3 stages. | Chains of W 0.15 inverters with long L and no MOS capacitors: 16 and 21 fC with the delays within ~10% at every corner (scratch chain deck). |
+| 37 | gelram_eq | History at sf: signal_hist 119.6 mV against 120 (row missed by 0.4 mV), with 0 of 20 bits wrong. | EQ's fall kicked both bitlines 118 mV below VBLEQ through the W 3 short's gate (0.538 to 0.420 V), and the NMOS latch began with the common mode near 0.3 V. | Short W 3 to W 2 (layout pc_eqs too): signal_hist 132.5 mV at sf (history, sf), the drawn column 139.9 mV at sf against 126.7 (`signoff run -j 5 signoff/column.toml`, all five corners, DRC and LVS clean), the step 85.6 mV at tt against 108.7 (pattern, tt); at slow the residual rose from 4.05 to 35.0 mV, with signal_hist still 174.1 mV (history, slow; all 2026-12-24). The step is still far above the few mV aimed at: docs/review.md, S2. |
+| 38 | gelram_ctrl | With the EQ driver's pull-down made weak in a scratch copy (a study of a slower EQ fall for design review S2), the wordline rose at tt while EQ was still at 0.9 V. | Revision 2's first cut kept two inverters after the new LV EQ detector (stage 1 had three from EQV), so eq_lo was EQ itself: WLEN was set as soon as ROWEN rose, and the wordline followed EQ's fall only by a race that the row eq_first (0.54 to 0.61 ns of lead) could not tell from an interlock. | eq_lo taken straight from the skewed detector (one stage): the wordline now waits for EQ below ~0.3 V; with the weak pull-down it rose only once EQ was at ~0.3 V, and with the committed driver 1.16 ns after EQ's 10% at tt (waves, scratch and committed, tt, 2026-12-24). |
+| 39 | bench/powerup.sp | VPP first at sf stopped with "timestep too small" at 16.98 us (node lpre_n) with a 5 ns time-step limit. | VARY passing ~0.74 V while the sequencer's flops resolve; 5 ns steps there were too coarse for the solver. | 4 ns limit: runs at sf and agrees with a 2 ns limit to 4 digits (scratch copies of the deck, sf, VPP first, 2026-12-24). |
+| 40 | bench/history.sp, bench/powerup.sp | After entry 38's ctrl fix, history at sf stopped with "timestep too small" at 316 ns (node _037_ of the transistor sequencer) and powerup at sf, VPP first, again at 16.98 us (node acc_rw), though both had run before the fix. | A numerical stall of gear integration in the synthesized sequencer's cells, moved by any change of the time steps (tmax 0.5 ns, rshunt 1e11 or abstol 1e-10 each let history run at sf; rshunt 1e11 did not save powerup). | Trapezoidal integration in both decks: history at sf, slow and fs and powerup at sf ran, with gear's earlier figures to 3-4 digits (scratch copies, 2026-12-24; CI run at every corner). |
 
 ## Energy per cycle (specification row 5, limit 4 pJ at typical): attempts
 
@@ -71,7 +83,49 @@ starts to fall (sampled at 90% it read the gates' kick, 11 mV, as a leftover; th
 0.1 mV); and the VARY share moved by about 0.1 pJ between runs of differing decks at reltol 1e-3,
 so the next attempt should confirm its figure at reltol 1e-4.
 
+## Energy per cycle under revision 2 (design review S1, S4): attempts
+
+The stage-1 attempts above were on the old architecture (VPP EQV, full-size replica). Revision 2
+gets its own attempts. Each is `signoff sim signoff/gelram.toml energy --corner tt` (reltol 1e-4,
+one ACT-PRE cycle of 80 ns, tRP 2 cycles) unless the run column says otherwise; the per-block
+figures are charge per cycle from a scratch copy of the energy deck with every block on a supply
+source of its own (same tree, same corner; the scratch deck is not kept).
+
+| attempt | change | e_cycle_pj | VARY (sequencer) / VPP (pJ) | run |
+|---|---|---|---|---|
+| R2-1 | first revision-2 cut: EQ on VARY with LV equalizers, quarter replica, tRP 2 cycles (commit d402452) | 4.89 | not kept (the run folder was lost with a machine restart) | energy bench, tt, 2026-12-24 |
+| - | (a measurement, not an attempt) the EQS latch added for design review S3 (commit 814246f) | 5.13 | 3.00 (1.10) / 2.13 | energy bench, tt, 2026-12-24 |
+| R2-2 | lean wordline driver (99.7 fC a flip pair, from 134), ctrl's delay chains narrowed (no MOS capacitors), and the one structural cut: far-end detection (gelram_wldet) in place of the quarter replica | about 4.25 | about 2.83 (1.10) / 1.43 | the scratch split deck only (sum of its blocks), tt, 2026-12-24 |
+| R2-3 | the tree as committed in stage 2: R2-2 with the output stage at ng 4 (q_flip 99.3 fC) and the BL-BLB short at W 2 (design review S2) | **4.20** | 2.78 (1.10) / 1.43 | energy bench, tt, 2026-12-24 |
+
+Charge per cycle by block (fC, scratch split at tt, 2026-12-24). The R2-3 tree differs from R2-2's
+only in the short's width (16 x 1 um less gate on EQ, ~20 fC less on ctrl) and the driver's ng:
+
+| block | supply | EQS latch tree | R2-2 |
+|---|---|---|---|
+| ctrl (of it the EQ line ~237 fC, ~197 fF at EQ's rise) | VARY | 760.6 | 641.0 |
+| SAN/SAP drivers (of it ~600 fC the bitline swing at sensing) | VARY | 722.6 | 722.5 |
+| sequencer (31 flops, 6 clock gates; entries 19, 23, 23b) | VARY | 920.6 | 920.8 |
+| row decoder | VARY | 42.3 | 43.6 |
+| wordline drivers' input stages | VARY | 27.7 | 26.3 |
+| replica driver's input stage | VARY | 27.5 | - |
+| io | VARY | 0.45 | 0.45 |
+| wordline, its driver and (R2-2) the detector | VPP | 459.6 | 432.5 |
+| replica wordline and its driver | VPP | 184.9 | - |
+
+Why the row is still missed (0.20 pJ over, 5%) and what remains: the sequencer is 1.10 pJ of it
+(already cut twice, entries 19 and 23); the bitline swing ~0.72 pJ is the signal itself (16 pairs
+to the rails); the wordline ~1.43 pJ is 16 long-channel cell gates (W 0.3 L 3, chosen for
+retention) with their wire and the driver's own 99 fC. Two candidates remain, neither taken in
+stage 2: stepwise wordline charging (the wordline charged from VARY to ~1.2 V first, then from VPP:
+about 0.25 pJ by hand, 100 fF x 1.2 V x 2.1 V, at the cost of a VARY switch on every wordline and
+one more timed phase) and the driver's 60 fC goal of revision 2 (39 fC over, about 0.13 pJ). After
+three attempts under revision 2 the row stays pending with its best figure, 4.20 pJ.
+
 ## Tool traps met (not design failures)
+
+- Stage 2: ngspice rejects subcircuit parameters named `l`, `ln` or `wn` (`ln` is a function). Met in
+  the scratch delay-chain deck; the generator writes ctrl's chains out flat, with no parameters.
 
 - Stage 2: signoff names the extracted column's inner nets as the schematic's only at the deck's top
   level (bench/column.sp probes v(xcol.xc0.sn)); inside the bank (xb.xcol0...) the extracted net
