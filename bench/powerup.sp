@@ -97,8 +97,10 @@ RTICK tick 0 1k
 + v(xb.wl0) v(xb.wl1) v(xb.wl2) v(xb.wl3) v(xb.wl4) v(xb.wl5) v(xb.wl6) v(xb.wl7) v(xb.wl8)
 + v(xb.wl9) v(xb.wl10) v(xb.wl11) v(xb.wl12) v(xb.wl13) v(xb.wl14) v(xb.wl15)
 .control
-* to E14 + 80 ns: the last PRE closes the row and DOUT is static
-tran 1n 20.66u 0 4n
+* to E15 + 10 ns (E4 + 230 ns), just past the last REFUSED sample (E15 + 5 ns) and DOUT's (E13 +
+* 15 ns); the last PRE's precharge is not simulated. The steps up to there do not depend on the stop
+* time (tmax is given), so the figures are those of a run to E14 + 80 ns
+tran 1n 20.61u 0 4n
 meas tran vd max v(vary)
 meas tran vp max v(vpp)
 let vh = vd/2

@@ -7,6 +7,9 @@
 * below 0.1 VARY; anything else is an error. Loads: each SEL drives a gelram_wldrv input
 * (10 fF, the HV NMOS gate of W 5 L 0.45, plus ~5 fF of wire) modelled as 15 fF.
 * Prints decode_errors (0 expected) and t_sel_ns (WLEN 50% to SEL 50%, worst over rise and fall).
+* A SEL that never crosses VARY/2 after WLEN's edge is a decode error (its delay measure fails, and
+* the bench's may_fail in signoff/gelram.toml lists it), not a crash: a decoder slip must show as
+* errors, so its planted fault fails the row instead of voiding the run.
 
 VARY vary 0 {vdd}
 VRA0 ra0 0 PWL(
@@ -147,16 +150,18 @@ repeat 16
   meas tran td TRIG v(wlen) VAL=$&vh RISE=$&kk TARG v(sel$&slot) VAL=$&vh RISE=1
   if td < -1e29
     echo "rowdec: SEL$&slot never rose"
-    quit 1
+    let errs = errs + 1
+  else
+    let tw = (td + tw + abs(td - tw))/2
   end
-  let tw = (td + tw + abs(td - tw))/2
   let td = -1e30
   meas tran td TRIG v(wlen) VAL=$&vh FALL=$&kk TARG v(sel$&slot) VAL=$&vh FALL=1
   if td < -1e29
     echo "rowdec: SEL$&slot never fell"
-    quit 1
+    let errs = errs + 1
+  else
+    let tw = (td + tw + abs(td - tw))/2
   end
-  let tw = (td + tw + abs(td - tw))/2
   let slot = slot + 1
 end
 let decode_errors = errs

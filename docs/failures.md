@@ -53,6 +53,7 @@ Runs are `signoff sim signoff/gelram.toml BENCH --corner C` unless another comma
 | 38 | gelram_ctrl | With the EQ driver's pull-down made weak in a scratch copy (a study of a slower EQ fall for design review S2), the wordline rose at tt while EQ was still at 0.9 V. | Revision 2's first cut kept two inverters after the new LV EQ detector (stage 1 had three from EQV), so eq_lo was EQ itself: WLEN was set as soon as ROWEN rose, and the wordline followed EQ's fall only by a race that the row eq_first (0.54 to 0.61 ns of lead) could not tell from an interlock. | eq_lo taken straight from the skewed detector (one stage): the wordline now waits for EQ below ~0.3 V; with the weak pull-down it rose only once EQ was at ~0.3 V, and with the committed driver 1.16 ns after EQ's 10% at tt (waves, scratch and committed, tt, 2026-12-24). |
 | 39 | bench/powerup.sp | VPP first at sf stopped with "timestep too small" at 16.98 us (node lpre_n) with a 5 ns time-step limit. | VARY passing ~0.74 V while the sequencer's flops resolve; 5 ns steps there were too coarse for the solver. | 4 ns limit: runs at sf and agrees with a 2 ns limit to 4 digits (scratch copies of the deck, sf, VPP first, 2026-12-24). |
 | 40 | bench/history.sp, bench/powerup.sp | After entry 38's ctrl fix, history at sf stopped with "timestep too small" at 316 ns (node _037_ of the transistor sequencer) and powerup at sf, VPP first, again at 16.98 us (node acc_rw), though both had run before the fix. | A numerical stall of gear integration in the synthesized sequencer's cells, moved by any change of the time steps (tmax 0.5 ns, rshunt 1e11 or abstol 1e-10 each let history run at sf; rshunt 1e11 did not save powerup). | Trapezoidal integration in both decks: history at sf, slow and fs and powerup at sf ran, with gear's earlier figures to 3-4 digits (scratch copies, 2026-12-24; CI run at every corner). |
+| 41 | bench/rowdec.sp | The planted row-decoder fault was not caught in the first clean-clone CI run of stage 2: at slow, fast and sf the faulted bench stopped ("SEL5 never rose", exit 1), so signoff saw no value instead of a failing one. | The deck quit when a SEL's delay measure failed, though a SEL that never switches is exactly a decode error. | A SEL that never crosses VARY/2 counts as a decode error and the failed measure is listed in the bench's may_fail: the fault gives 4 errors at every corner and the unfaulted bench 0 (scratch copy with the patch applied, five corners, 2026-12-24). |
 
 ## Energy per cycle (specification row 5, limit 4 pJ at typical): attempts
 
