@@ -52,7 +52,13 @@ demo: all
 test: all check-generated
 	@echo "== signoff/pending (figures not yet met and parts not yet built)"
 	@cat signoff/pending
-	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c; done
+	@# the configurations run side by side (the small column run beside the bank's, whose long
+	@# runs leave cores free at the start and end), each into its own log, printed when both end
+	@mkdir -p build/ci; pids=""; for c in $(RUNS); do n=$$(basename $$c .toml); \
+	  j=$(JOBS); [ "$$n" = column ] && j=3; \
+	  signoff run -j $$j $$c > build/ci/$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	st=0; for p in $$pids; do wait $$p || st=1; done; \
+	for c in $(RUNS); do echo "== signoff run $$c"; cat build/ci/$$(basename $$c .toml).log; done; exit $$st
 
 tables:
 	python3 tools/tables.py --build build/tables --out tools/tables

@@ -71,7 +71,7 @@ CRA0L ra0l 0 10f
 .save v(vary) v(wlen) v(ra0l) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
 
 .control
-tran 10p 330n
+tran 10p 330n 0 50p
 let vd = v(vary)[0]
 let vh = vd/2
 let errs = 0

@@ -71,7 +71,7 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 + v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11) v(xb.bl12) v(xb.blb12)
 + v(xb.bl13) v(xb.blb13) v(xb.bl14) v(xb.blb14) v(xb.bl15) v(xb.blb15)
 .control
-tran 0.1n 460n
+tran 0.2n 460n
 meas tran vd avg v(vary) from=0 to=1n
 meas tran vp avg v(vpp) from=0 to=1n
 let vh = vd/2
