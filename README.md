@@ -10,7 +10,7 @@ things to suit this process: the storage capacitor is a cap_cmim (a MIM capacito
 sg13_hv NMOS (W 0.3 um, L 3 um) whose wordline swings to VPP (3.0 to 3.6 V), which keeps its
 off-state leakage in the femtoampere range at room temperature.
 
-Supplies: VARY 1.08 to 1.32 V (array and logic), VPP 3.0 to 3.6 V (wordlines and equalize), VBLEQ
+Supplies: VARY 1.08 to 1.32 V (array, equalize and logic), VPP 3.0 to 3.6 V (wordlines only), VBLEQ
 = VARY/2 from the host; -40 to 85 C.
 
 ```
@@ -22,56 +22,71 @@ Supplies: VARY 1.08 to 1.32 V (array and logic), VPP 3.0 to 3.6 V (wordlines and
  +--+-------------+--------------------------------+-------------------+
     | RA[3:0]     | ROWEN                          | LPRE_N WE DW[3:0]; DR[3:0] back; CSL[3:0]
  +--v--------+ +--v-----------------------+     +--v--------------------------+
- | rowdec:   | | ctrl (self-timed):       |     | io x4: LIO/LIOB precharged  |
- | RA latches| | ACT: EQ low, EQV seen    |     | high, write driver, read    |
- | predecode,| |  low, WLEN, RWL seen up, |     | latch, XOR with RA0 both    |
- | NAND2 x16 | |  sense delay, SEN/SEP_N  |     | ways                        |
+ | rowdec:   | | ctrl (self-timed, VARY): |     | io x4: LIO/LIOB precharged  |
+ | RA latch, | | ACT: EQ low, WLEN,       |     | high, write driver, read    |
+ | predecode,| |  WLUP_N seen low, delay, |     | latch, XOR with RA0 both    |
+ | NAND2 x16 | |  SEN, SEP_N; EQS low     |     | ways                        |
  +--+--------+ | PRE: WLEN low once       |     +--+--------------------------+
-    | SEL      |  restored, RWL down,     |        | LIO/LIOB[b], 4 pairs
-    |          |  SEN/SEP_N off, EQ up    |        |
-    |          +--+------------------+----+        |
- +--v-------------v--+   +-----------v---------+   |
- | wldrv x16; +1 on  |   | sadrv: SEN -> SAN   |   |
- | replica RWL; +1   |   | to VSS, SEP_N -> SAP|   |
- | as eqdrv (EQV);   |   | to VARY; VBLEQ while|   |
- | 0 <-> VPP         |   | EQV is high         |   |
- +--+----------------+   +--+------------------+   |
-    | WL0..15, EQV          | SAN, SAP               |
- +--v-----------------------v----------------------v-----------------------+
- | column x16 (gelram_colwire beside each): 8 true cells on BL (even rows), |
- | 8 anti cells on BLB (odd rows), eq on EQV, sa on SAN/SAP, colsw: CSL[w]  |
- | joins column 4b+w to LIO/LIOB[b]                                         |
- +--------------------------------------------------------------------------+
+    | SEL      |  restored, WLUP_N high,  |        | LIO/LIOB[b], 4 pairs
+    |          |  SEN/SEP_N off, EQ, EQS  |        |
+    |          +--+----------+-------+----+        |
+ +--v-------------v--+       |   +---v---------------+
+ | wldrv x16,        |       |   | sadrv: SEN -> SAN |
+ | VARY in, 0<->VPP  |       |   | to VSS, SEP_N ->  |
+ | out               |       |   | SAP to VARY; EQS: |
+ +--+----------------+       |   | SAN/SAP at VBLEQ  |
+    | WL0..15   EQ (VARY)    |   +---+---------------+
+    |                        |       | SAN, SAP        |
+ +--v------------------------+-------v-----------------v--------------------+
+ | column x16, drawn (layout/column.py) and extracted: 8 true cells on BL   |
+ | (even rows), 8 anti cells on BLB (odd rows), eq on EQ (LV), sa on        |
+ | SAN/SAP, colsw: CSL[w] joins column 4b+w to LIO/LIOB[b]                  |
+ +--+-----------------------------------------------------------------------+
+    | WL0..15 at their far end
+ +--v-----------------------------------------------------------+
+ | wldet: one HV NMOS a wordline, wired NOR onto WLUP_N (ctrl)  |
+ +--------------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below is from the stage-1 sign-off run, `signoff run -j 8 signoff/gelram.toml` on
-commit 42c48b9, 2026-12-24, recorded with all corners in docs/runs/2026-12-24-stage1-signoff.md.
-All are judged on the schematic: the column is not drawn and extracted yet (stage 2), and its wires
-are estimates (gelram_colwire). Worst is over the corners tt, slow, fast, sf and fs unless named.
+Every figure below is from the stage-2 sign-off run: `bash .ci/run` on a clean clone of commit
+48f4e24 with an empty HOME, 2026-12-24, which runs `signoff run` on signoff/column.toml and
+signoff/gelram.toml (recorded with every corner in docs/runs/2026-12-24-stage2-signoff.md). The
+folded column is drawn (layout/column.py), DRC-clean, LVS-matched and extracted (Magic, C only);
+every bench simulates the extracted column, with the periphery (ctrl, row decoder, wordline drivers,
+far-end detector, SAN/SAP drivers, io, the sequencer's kit cells) from its schematic, so signoff
+labels the rows "met on the schematic". Worst is over the corners tt, slow, fast, sf and fs unless
+named.
 
 | # | specification row | limit | worst | where | status |
 |---|---|---|---|---|---|
-| 1 | checkerboard and inverse on two true and two anti rows, read wrong | 0 of 128 bits | 0 of 128 | every corner | met (schematic) |
-| 1 | only one row open / wordline falls first / all 16 columns restored | 1 / >= 0 ns / 16 | 1 / 3.81 ns / 16 | every corner | met (schematic) |
-| 2 | charge-sharing signal, full or empty cell, at the circuit's own SEN | >= 120 mV | 141.8 mV | sf (slow: 188.6) | met (schematic) |
-| 3 | sense-amplifier offset sigma, 50 fixed-seed samples | <= 8 mV | 4.54 mV | tt | met |
-| 4 | wordline rise to a 90% bitline split | <= 12 ns | 8.08 ns | fs (slow: 6.58) | met (schematic) |
-| 5 | energy per activate-precharge cycle, VARY + VPP | <= 4 pJ | 6.87 pJ | tt | **missed, pending** (VPP 4.29 pJ; docs/failures.md) |
-| 6 | standby current with refresh every 8 ms, VARY + VPP | <= 400 nA | 40.0 nA | tt | met |
+| 1 | checkerboard and inverse on two true and two anti rows, read wrong | 0 of 128 bits | 0 of 128 | every corner | met (extracted column) |
+| 1 | only one row open / wordline falls first / all 16 columns restored | 1 / >= 0 ns / 16 | 1 / 4.05 ns / 16 | every corner | met (extracted column) |
+| 2 | charge-sharing signal, full or empty cell, at the circuit's own SEN, whole bank | >= 120 mV | 172.9 mV | sf (tt: 219.0) | met (extracted column) |
+| 2 | the same, the drawn column alone with its timing periphery (signoff/column.toml) | >= 120 mV | 139.9 mV | sf (tt: 192.0) | met (extracted column) |
+| 3 | sense-amplifier offset sigma, 50 fixed-seed samples | <= 8 mV | 4.75 mV | tt | met (schematic) |
+| 4 | wordline rise to a 90% bitline split | <= 12 ns | 9.62 ns | fs (slow: 8.12) | met (extracted column) |
+| 5 | energy per activate-precharge cycle, VARY + VPP | <= 4 pJ | 4.19 pJ | tt | **missed, pending** (VARY 2.77 of it the sequencer 1.10, VPP 1.43; three revision-2 attempts, docs/failures.md) |
+| 6 | standby current with refresh every 8 ms, VARY + VPP | <= 400 nA | 37.2 nA | tt | met (the row is at tt; other corners below) |
 | 7 | retention, worst cell, 4-sigma offset plus noise | >= 16 ms | not built | fast, 1.08 V, 85 C | pending: model (stage 3); hand estimate from the leakage table 43.9 ms |
 | - | sequencer bench, reset test, OpenROAD flow | | not built | | pending (stage 3) |
 
-Sizing figure beside the cell: worst access-device leakage at fast, 85 C, VARY 1.08 V, +3 sigma,
-0.508 pA (tools/tables/leak_fast.csv, `make tables`, 2026-12-24).
+Drawn column: 14.88 x 74.14 um, 1103.2 um2 (signoff's area figure); the 16 columns are 17651 um2,
+and the bank with its periphery is estimated at about 0.021 mm2 (the periphery, not drawn yet, taken
+as a fifth of the array). The project's own rows (design review cases, history, power-up, VARY 1.32 V
+with VPP 3.0 V) are all met at every corner; docs/review.md says where each review finding is shown.
 
-![one activate and precharge at typical](docs/activate_tt.png)
+Standby (bench standby, `signoff sim signoff/gelram.toml standby --corner C`, commit c530768,
+2026-12-24; the specification's row is at tt only):
 
-One activate and precharge of row 0 at tt, 27 C (`make plots`: `signoff sim signoff/gelram.toml
-waves --corner tt`, 2026-12-24). Top: EQV falls, then the wordline and its replica rise; SEN fires on
-the replica; at PRE the wordline falls before SEN releases and EQV rises. Bottom: a full cell (column
-0) and an empty one (column 1) share onto BL, the latch splits each pair and restores the cells.
+| corner | tt, 27 C | slow, -40 C | fast, 85 C | sf, -40 C | fs, 85 C |
+|---|---|---|---|---|---|
+| standby with refresh (nA) | 37.2 | 7.9 | **1527** | 13.5 | 208.8 |
+| idle: sequencer / bank VARY / VPP (nA) | 18.7 / 10.9 / 0.04 | 0.96 / 0.56 / 0.02 | 988 / 526 / 2.6 | 4.6 / 2.1 / 0.04 | 118.9 / 82.4 / 0.61 |
+
+At fast (ff, 1.32 V, 85 C) the thin-oxide logic's leakage, two thirds of it the sequencer's kit
+cells, puts standby at 1.5 uA, well above the 400 nA stated at typical.
 
 ## Two commands
 
@@ -80,9 +95,35 @@ the replica; at PRE the wordline falls before SEN releases and EQV rises. Bottom
     make test    # what CI runs (.ci/run): builds everything, prints signoff/pending, and runs
                  # `signoff run` whole on every configuration in signoff/
 
-`bash .ci/run` on a clean clone of commit 432448c, with an empty HOME, took 812 s (13.5 minutes) on
-8 cores, 2026-12-24, ending in SIGNOFF OPEN; one other simulation ran on the machine meanwhile. The
-pattern bench is the longest part: about 11 minutes a corner on one core, the five corners in parallel.
+`bash .ci/run` on a clean clone of commit 48f4e24, with an empty HOME, took 28 min 57 s (1737 s
+in .ci/run) on 8 cores, 2026-12-24, nothing else running: signoff/column.toml ends in SIGNOFF PASS
+and signoff/gelram.toml in SIGNOFF OPEN (32 of 40 spec items; the 8 that fail are the rows on
+signoff/pending). The two configurations run side by side; the bank's longest benches are powerup
+(ten runs, about 7 minutes each on one core), pattern (about 13 minutes a corner) and history.
+`make plots` (the waveform picture) also needs matplotlib; `make layout` needs gdstk and KLayout.
+
+## Power-up, layout and waveforms
+
+Power-up (bench powerup, both orders at every corner, same CI run): no wordline is open after RST_N
+rises and the first word written after it reads back right. Bring VARY up first: with VPP first,
+the wordline drivers' shifters, their inputs not yet driven, draw up to 1.55 mA from VPP (sf;
+4.0 to 11.5 nC over the ramp) and a wordline floats up to 1.14 V while VARY is below half (fast);
+with VARY first VPP draws at most 0.2 uA and no wordline passes 0.14 V.
+
+![the drawn column](docs/column_layout.png)
+
+The drawn folded column (`make layout`: layout/column.py with gdstk, the picture drawn by
+layout/png.py): 8 physical rows of two cells on the MIM pitch, the equalizer, the latch and the
+column switches below, wordlines in Metal1 over their gates.
+
+![one activate and precharge at typical](docs/activate_tt.png)
+
+One activate and precharge of row 0 at tt, 27 C (`make plots`: `signoff sim signoff/gelram.toml
+waves --corner tt`, commit c530768, 2026-12-24). Top: ROWEN rises, EQ falls, then the wordline rises
+and WLUP_N (the far-end detector) falls; SEN fires a sense delay later; at PRE the wordline falls
+before SEN releases and EQ rises. Bottom: both lines of every pair step down ~100 mV as EQ falls
+(design review S2, open), a full cell (column 0) and an empty one (column 1) share onto BL, and the
+latch splits each pair and restores the cells.
 
 ## Sign-off
 
@@ -95,7 +136,9 @@ pending list, signoff/pending, which CI prints: figures not yet met, with their 
 parts of the specification not built yet.
 
 Also needed: ngspice 45 with the XSPICE d_cosim code model and its Icarus library, Icarus Verilog,
-Yosys (with read_slang), Python 3 with numpy, and the IHP SG13G2 kit under $PDK_ROOT.
+Yosys (with read_slang), KLayout with its Python module (the kit's PCells and DRC), Magic and Netgen
+(extraction and LVS, run by signoff), Python 3 with numpy and gdstk, and the IHP SG13G2 kit under
+$PDK_ROOT.
 
 ## Layout of the project
 
@@ -105,6 +148,7 @@ Yosys (with read_slang), Python 3 with numpy, and the IHP SG13G2 kit under $PDK_
 | bench/ | ngspice decks, one a bench; the d_cosim hosts of the sequencer, and the pattern host's wiring that bench/pattern.sp and tests/cases/seq_smoke.sp include (pattern_host_io.sp) |
 | rtl/ | the sequencer |
 | flow/ | synthesis script of the sequencer |
+| layout/ | the drawn folded column: layout/pcells.py writes the kit's PCells (KLayout), layout/column.py places and wires them (gdstk), layout/png.py draws docs/column_layout.png; `make layout` builds build/layout/gelram_column.gds, never committed |
 | tools/ | sizing tables (tools/tables.py writes tools/tables/*.csv), netlist generators, the Verilog-to-SPICE writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | datasheet notes, design failures (docs/failures.md), the review table (docs/review.md), runs (docs/runs/) |

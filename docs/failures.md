@@ -98,6 +98,7 @@ source of its own (same tree, same corner; the scratch deck is not kept).
 | - | (a measurement, not an attempt) the EQS latch added for design review S3 (commit 814246f) | 5.13 | 3.00 (1.10) / 2.13 | energy bench, tt, 2026-12-24 |
 | R2-2 | lean wordline driver (99.7 fC a flip pair, from 134), ctrl's delay chains narrowed (no MOS capacitors), and the one structural cut: far-end detection (gelram_wldet) in place of the quarter replica | about 4.25 | about 2.83 (1.10) / 1.43 | the scratch split deck only (sum of its blocks), tt, 2026-12-24 |
 | R2-3 | the tree as committed in stage 2: R2-2 with the output stage at ng 4 (q_flip 99.3 fC) and the BL-BLB short at W 2 (design review S2) | **4.20** | 2.78 (1.10) / 1.43 | energy bench, tt, 2026-12-24 |
+| (R2-3, final) | the same tree with entry 38's ctrl fix (one detector inverter fewer), as committed | **4.19** | 2.77 (1.10) / 1.43 | energy bench in the stage-2 CI run (`bash .ci/run`, commit 48f4e24, 2026-12-24) |
 
 Charge per cycle by block (fC, scratch split at tt, 2026-12-24). The R2-3 tree differs from R2-2's
 only in the short's width (16 x 1 um less gate on EQ, ~20 fC less on ctrl) and the driver's ng:
@@ -121,7 +122,7 @@ retention) with their wire and the driver's own 99 fC. Two candidates remain, ne
 stage 2: stepwise wordline charging (the wordline charged from VARY to ~1.2 V first, then from VPP:
 about 0.25 pJ by hand, 100 fF x 1.2 V x 2.1 V, at the cost of a VARY switch on every wordline and
 one more timed phase) and the driver's 60 fC goal of revision 2 (39 fC over, about 0.13 pJ). After
-three attempts under revision 2 the row stays pending with its best figure, 4.20 pJ.
+three attempts under revision 2 the row stays pending with its best figure, 4.19 pJ.
 
 ## Tool traps met (not design failures)
 
