@@ -64,7 +64,7 @@ named.
 | 1 | checkerboard and inverse on two true and two anti rows, read wrong | 0 of 128 bits | 0 of 128 | every corner | met (extracted column) |
 | 1 | only one row open / wordline falls first / all 16 columns restored | 1 / >= 0 ns / 16 | 1 / 4.05 ns / 16 | every corner | met (extracted column) |
 | 2 | charge-sharing signal, full or empty cell, at the circuit's own SEN, whole bank | >= 120 mV | 172.9 mV | sf (tt: 219.0) | met (extracted column) |
-| 2 | the same, the drawn column alone with its timing periphery (signoff/column.toml) | >= 120 mV | 139.9 mV | sf (tt: 192.0) | met (extracted column) |
+| 2 | the same, the drawn column alone with its timing periphery (signoff/column.toml) | >= 120 mV | 139.8 mV | sf (tt: 192.2) | met (extracted column) |
 | 3 | sense-amplifier offset sigma, 50 fixed-seed samples | <= 8 mV | 4.75 mV | tt | met (schematic) |
 | 4 | wordline rise to a 90% bitline split | <= 12 ns | 9.62 ns | fs (slow: 8.12) | met (extracted column) |
 | 5 | energy per activate-precharge cycle, VARY + VPP | <= 4 pJ | 4.19 pJ | tt | **missed, pending** (VARY 2.77 of it the sequencer 1.10, VPP 1.43; three revision-2 attempts, docs/failures.md) |
