@@ -3,6 +3,7 @@
 # make demo   the bank writes and reads checkerboard and inverse at typical (one bench, one corner)
 # make test   what CI runs: build, then `signoff run` whole on every configuration in signoff/
 # make tables the sizing tables (gm/ID, delay, leakage) from ngspice sweeps, into tools/tables/
+# make flow   the sequencer through the stock OpenROAD flow (flow/run.sh), and docs/seq_layout.png
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
@@ -84,3 +85,13 @@ build/layout/gelram_column.gds: layout/column.py build/layout/pcells.gds
 	python3 layout/column.py build/layout/pcells.gds $@
 docs/column_layout.png: build/layout/gelram_column.gds layout/png.py
 	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -r layout/png.py
+
+# the sequencer through the kit's stock OpenROAD flow by hand (bench `flow` runs the same script in its
+# own folder, at sign-off), and docs/seq_layout.png, the committed picture of its routed layout
+.PHONY: flow
+SEQ_GDS = build/flow/orfs/results/ihp-sg13g2/gelram_seq/base/6_final.gds
+flow: docs/seq_layout.png
+$(SEQ_GDS): $(SEQ_RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/sta.tcl flow/make_tracks.tcl flow/fastroute.tcl
+	bash flow/run.sh
+docs/seq_layout.png: $(SEQ_GDS) layout/png.py
+	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -rd size=480x480 -r layout/png.py
