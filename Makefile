@@ -3,7 +3,8 @@
 # make demo   the bank writes and reads checkerboard and inverse at typical (one bench, one corner)
 # make test   what CI runs: build, then `signoff run` whole on every configuration in signoff/
 # make tables the sizing tables (gm/ID, delay, leakage) from ngspice sweeps, into tools/tables/
-# make flow   the sequencer through the stock OpenROAD flow (flow/run.sh), and docs/seq_layout.png
+# make flow   the sequencer through the stock OpenROAD flow (flow/run.sh), and doc/seq_layout.png
+# make plots-model  the model at every corner and the datasheet's curves from it (doc/*.png)
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
@@ -67,31 +68,37 @@ tables:
 clean:
 	rm -rf build
 
+# the datasheet's model curves (needs matplotlib): the model at every corner, then model/plots.py
+.PHONY: plots-model
+plots-model: all
+	signoff sim signoff/gelram.toml model
+	python3 model/plots.py build/signoff/gelram.sim.model/spec/model doc
+
 # the datasheet's plot of one activate-precharge at typical (needs matplotlib)
 plots: all
 	signoff sim signoff/gelram.toml waves --corner tt
 	python3 tools/plot_waves.py build/signoff/gelram.sim.waves/spec/waves/tt "row 0 activate and precharge, tt, 27 C, VARY 1.2 V, VPP 3.3 V (bench waves)"
 
 # the folded column drawn (stage 2): the kit's PCells written by KLayout (layout/pcells.py), placed and
-# wired by gdstk (layout/column.py, needs `python3 -m pip install gdstk`); docs/column_layout.png, the
+# wired by gdstk (layout/column.py, needs `python3 -m pip install gdstk`); doc/column_layout.png, the
 # committed picture of it, is drawn by layout/png.py. The GDS is built, never committed.
 .PHONY: layout
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: build/layout/gelram_column.gds docs/column_layout.png
+layout: build/layout/gelram_column.gds doc/column_layout.png
 build/layout/pcells.gds: layout/pcells.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd out=$@ -r layout/pcells.py
 build/layout/gelram_column.gds: layout/column.py build/layout/pcells.gds
 	python3 layout/column.py build/layout/pcells.gds $@
-docs/column_layout.png: build/layout/gelram_column.gds layout/png.py
+doc/column_layout.png: build/layout/gelram_column.gds layout/png.py
 	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -r layout/png.py
 
 # the sequencer through the kit's stock OpenROAD flow by hand (bench `flow` runs the same script in its
-# own folder, at sign-off), and docs/seq_layout.png, the committed picture of its routed layout
+# own folder, at sign-off), and doc/seq_layout.png, the committed picture of its routed layout
 .PHONY: flow
 SEQ_GDS = build/flow/orfs/results/ihp-sg13g2/gelram_seq/base/6_final.gds
-flow: docs/seq_layout.png
+flow: doc/seq_layout.png
 $(SEQ_GDS): $(SEQ_RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/sta.tcl flow/make_tracks.tcl flow/fastroute.tcl
 	bash flow/run.sh
-docs/seq_layout.png: $(SEQ_GDS) layout/png.py
+doc/seq_layout.png: $(SEQ_GDS) layout/png.py
 	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -rd size=480x480 -r layout/png.py

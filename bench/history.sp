@@ -61,7 +61,7 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 + v(xb.xcol12.xc15_sn)=0 v(xb.xcol13.xc15_sn)=0 v(xb.xcol14.xc15_sn)=0 v(xb.xcol15.xc15_sn)=0
 * KLU for speed; rshunt 1e12 (about 1 pA a node) lets the operating point solve the isolated
 * storage nodes at 85 C, as in the other whole-bank decks
-* Trapezoidal integration (docs/failures.md, entry 40): with gear, after ctrl's eq_lo fix (entry 38) a run at sf
+* Trapezoidal integration (doc/failures.md, entry 40): with gear, after ctrl's eq_lo fix (entry 38) a run at sf
 * stopped with "timestep too small" inside the transistor sequencer (history at 316 ns, node _037_;
 * powerup, VPP first, at 16.98 us, node acc_rw); trap ran both and gave the same figures as gear had
 * before the fix (history sf: signal_hist 132.44 against 132.46 mV; scratch runs, 2026-12-24)

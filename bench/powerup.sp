@@ -88,7 +88,7 @@ VTICK tick 0 PULSE(0 1 {tc - 20.5n} 2n 2n 0 4n)
 RTICK tick 0 1k
 * KLU for speed; rshunt 1e12 (about 1 pA a node) lets the operating point and the ramps solve the
 * isolated storage nodes at 85 C (as pattern and wlsense)
-* Trapezoidal integration (docs/failures.md, entry 40): with gear, after ctrl's eq_lo fix (entry 38) a run at sf
+* Trapezoidal integration (doc/failures.md, entry 40): with gear, after ctrl's eq_lo fix (entry 38) a run at sf
 * stopped with "timestep too small" inside the transistor sequencer (history at 316 ns, node _037_;
 * powerup, VPP first, at 16.98 us, node acc_rw); trap ran both and gave the same figures as gear had
 * before the fix (history sf: signal_hist 132.44 against 132.46 mV; scratch runs, 2026-12-24)

@@ -17,7 +17,8 @@
 //  - IDLE counts a precharge's tRP as part of a sequence, as a REF is "busy until k+tRAS+tRP".
 //  - Synchronous release takes two CLK edges (a two-flop synchroniser): strobes at those two edges
 //    are ignored, neither accepted nor refused.
-//  - Every output register resets to 0 (DOUT, BRA, DW too); IDLE is high in reset.
+//  - Every output register resets to 0 (DOUT, BRA, DW too); IDLE is low in reset and through the
+//    two release edges, and rises after the second: the host sees when its first command is taken.
 module seq_tb;
   parameter int unsigned SEED  = 32'd20261224;  // fixed: CI gates on this run
   parameter int          EDGES = 40000;         // random-command clock edges (a few s of vvp)
@@ -107,7 +108,7 @@ module seq_tb;
     m_rst = 1; m_rel = 0; m_n = 0; m_open = 0; m_cnt = 0;
     t_act = -100; t_pre = -100; t_wr = -100; t_rw = -100; t_ref = -100;
     e_DOUT = 0; e_BRA = 0; e_CSL = 0; e_DW = 0;
-    e_REFUSED = 0; e_ROWEN = 0; e_LPRE_N = 0; e_WE = 0; e_IDLE = 1;
+    e_REFUSED = 0; e_ROWEN = 0; e_LPRE_N = 0; e_WE = 0; e_IDLE = 0;
   endtask
 
   task automatic model_edge();             // one rising CLK edge
@@ -115,7 +116,7 @@ module seq_tb;
     int c, n;
     s = {ACT, RD, WR, PRE, REF};
     if (m_rst) return;
-    if (m_rel > 0) begin m_rel--; return; end
+    if (m_rel > 0) begin m_rel--; e_IDLE = m_rel == 0; return; end
     n = ++m_n;
     c = m_class(s, n);
     // the running sequence's own step at this edge

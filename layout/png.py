@@ -1,5 +1,5 @@
-# GELRAM: draws docs/column_layout.png from the built column GDS (make layout runs it), and
-# docs/seq_layout.png from the sequencer's routed GDS (make flow), at -rd size=WxH.
+# GELRAM: draws doc/column_layout.png from the built column GDS (make layout runs it), and
+# doc/seq_layout.png from the sequencer's routed GDS (make flow), at -rd size=WxH.
 # Run: klayout -zz -rd gds=GDS -rd lyp=LAYER_PROPERTIES -rd png=OUT [-rd size=WxH] -r layout/png.py
 import pya
 

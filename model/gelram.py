@@ -103,15 +103,20 @@ def need(d, keys, name):
 # ---- what the extracted column holds: row 0's cell, the latch, the wire ----------------------
 def read_netlist():
     lines = [l.split() for l in open(NETLIST) if l.strip() and not l.startswith("*")]
-    sn = "xc0_sn"                                          # row 0's storage node, labelled in the layout
-    dev = [l for l in lines if l[0].upper().startswith("X") and "cap_cmim" not in l and sn in l[1:4]]
+    # row 0's cell, found by its connections (the layout labels it xc0_sn, but a slip may lose the
+    # label): the device gated by WL0 with one side on BL, and the cap_cmim on its other side
+    acc = [l for l in lines if l[0].upper().startswith("X") and len(l) > 5 and l[2].upper() == "WL0"
+           and "BL" in (l[1].upper(), l[3].upper())]
+    if len(acc) != 1:
+        fail("netlist: not one device gated by WL0 on BL (%d)" % len(acc))
+    sn = acc[0][3] if acc[0][1].upper() == "BL" else acc[0][1]
+    dev = acc
     cap = [l for l in lines if l[0].upper().startswith("X") and "cap_cmim" in l and sn in l[1:3]]
-    if len(dev) != 1 or len(cap) != 1:
-        fail("netlist: row 0's cell (%s) not found as one access device and one cap_cmim" % sn)
+    if len(cap) != 1:
+        fail("netlist: row 0's storage node %s has %d cap_cmim" % (sn, len(cap)))
     d = dev[0]
     params = " ".join(t for t in d if "=" in t)
     model = [t for t in d[5:] if "=" not in t]                  # the device as drawn (sg13_hv_nmos)
-    # drain/source order as extracted: the storage node and BL on either side, WL the gate
     if d[2].upper() != "WL0" or "BL" not in (d[1].upper(), d[3].upper()):
         fail("netlist: row 0's access device is not WL0-gated on BL: " + " ".join(d))
     capp = " ".join(t for t in cap[0] if "=" in t)
@@ -138,7 +143,7 @@ def read_netlist():
     if len(lat_n) != 2 or len(lat_p) != 2:
         fail("netlist: the latch's two NMOS on SAN and two PMOS on SAP not found")
     return {
-        "dev": model[0] + " " + params, "cap": capp,
+        "sn": sn, "dev": model[0] + " " + params, "cap": capp,
         "mm": {"sg13_hv_nmos": "avt_hv", "sg13_lv_nmos": "avt_n"}.get(model[0]),
         "w": pval(d, "w"), "l": pval(d, "l"),
         "cw_bl_wl": wire("BL", "WL0") + wire(sn, "WL0"), "cw_blb_wl": wire("BLB", "WL0"),
@@ -181,7 +186,8 @@ if NL["mm"] is None:
 SVT_HV = MM[NL["mm"]] / np.sqrt(NL["w"] * NL["l"] * 1e12)      # access device, V
 
 # ---- 1. the transistor figure, and the state the wordline finds ------------------------------
-sh = ngspice("share", ".include %s" % os.path.join(ROOT, "model", "share.sp"))
+# row 0's cells start full (XA) and empty (XB)
+sh = ngspice("share", ".include %s\n.ic v(xa.%s)={vdd} v(xb.%s)=0" % (os.path.join(ROOT, "model", "share.sp"), NL["sn"], NL["sn"]))
 need(sh, ["san", "sap", "vw", "t_rise", "t_sen", "a_bl0", "a_blb0", "b_bl0", "b_blb0", "a_bl", "a_blb", "b_bl", "b_blb"], "share")
 col_full = (sh["a_bl"] - sh["a_blb"]) * 1e3
 col_empty = (sh["b_blb"] - sh["b_bl"]) * 1e3
@@ -455,7 +461,7 @@ mod_full = signal(VDD, "full") * 1e3
 mod_empty = signal(0.0, "empty") * 1e3
 sig_col = min(col_full, col_empty)
 sig_mod = min(mod_full, mod_empty)
-err = abs(sig_mod - sig_col) / sig_col * 100
+err = abs(sig_mod - sig_col) / abs(sig_col) * 100
 
 # ---- 4. the latch: metastable point, gm, offset and noise ------------------------------------
 la = ngspice("latch", f"""
@@ -623,23 +629,28 @@ with open(os.path.join(RUN, "bits_lost.csv"), "w") as f:
     f.write("refresh_ms,bits_lost\n")
     for t in np.logspace(0, 3.5, 36):
         f.write("%.4g,%d\n" % (t, int(np.sum(ret_cell * 1e3 < t))))
-# a misread restored wrong: the worst stored 1, refreshed every 1.5 retention times; at the first
-# refresh after it crossed its threshold it is sensed as a 0 and written back to 0 V
+# a misread restored wrong: the worst stored 1, refreshed once in time (0.8 of its retention) and
+# then late (1.15 of it): the late refresh senses it below its threshold, as a 0, and the restore
+# writes it back full on that side, to 0 V
 with open(os.path.join(RUN, "misread.csv"), "w") as f:
     f.write("time_ms,v_sn,event\n")
-    period = 1.5 * RET1 if np.isfinite(RET1) and RET1 > 0 else 1e-3
-    v, t, h = START1, 0.0, period / 200
-    for n in range(400):
+    R = RET1 if np.isfinite(RET1) and RET1 > 0 else 1e-3
+    refreshes = [0.8 * R, 0.8 * R + 1.15 * R]
+    h = R / 200
+    v, t = START1, 0.0
+    while t < refreshes[-1] + 0.5 * R:
         ev = ""
-        if n and n % 200 == 0:
+        if refreshes and t >= refreshes[0]:
+            refreshes.pop(0)
+            f.write("%.5g,%.5g,\n" % (t * 1e3, v))
             if v > THR1:
-                v, ev = START1, "refresh, read 1, restored 1"
+                v, ev = START1, "refresh at %.0f ms: read 1, restored" % (t * 1e3)
             else:
-                v, ev = STEP0, "refresh, read 0: restored 0 (a misread written back full)"
+                v, ev = STEP0, "refresh at %.0f ms: read 0, restored to 0 V" % (t * 1e3)
         f.write("%.5g,%.5g,%s\n" % (t * 1e3, v, ev))
-        i = np.interp(v, VGRID, I_OUT[K3])
-        v = v - i * h / CS if v > 0 else v
+        v -= np.interp(v, VGRID, I_OUT[K3]) * h / CS if v > 0 else 0
         t += h
+    f.write("threshold_v,%.5g,\n" % THR1)
 
 # ---- figures ----------------------------------------------------------------------------------
 fig = [

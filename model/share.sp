@@ -62,7 +62,8 @@ CW1 wl1 0 32.5f
 CWE eql 0 33.0f
 CSAN san 0 31.9f
 CSAP sap 0 31.9f
-.ic v(xctrl.wlq)=0 v(xctrl.wlq_b)={vdd} v(xa.xc0_sn)={vdd} v(xb.xc0_sn)=0
+.ic v(xctrl.wlq)=0 v(xctrl.wlq_b)={vdd}
+* (model/gelram.py adds the .ic of row 0's storage nodes, by the name the extraction gives them)
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .save v(vary) v(vpp) v(rowen) v(sen) v(wl0) v(san) v(sap) v(bla) v(blba) v(blb) v(blbb)
 .control

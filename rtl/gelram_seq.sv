@@ -15,7 +15,7 @@
 // ACT/REF with a row open, RD/WR/PRE with none open, RD/WR/PRE before tRCD/tRAS, ACT/REF before
 // tRP (the edge after a PRE or a REF's auto-PRE), and two or more
 // strobes at once. IDLE is high when no sequence runs, tRP included (a row may be open; CLK may
-// stop).
+// stop); it is low in reset and through the two edges of the release.
 //
 // Registers (31 flops, 6 clock gates):
 //   on CLK, always clocked (they change in every ACT-PRE cycle): ROWEN, early (tRCD/tRAS),
@@ -72,7 +72,10 @@ module gelram_seq (
   reg busy;    // a sequence runs at the next edge (RD/WR end, REF phases)
   reg [3:0] rcnt;
 
-  assign IDLE = ~(busy | late);   // a precharge's tRP counts as part of a sequence
+  // a precharge's tRP counts as part of a sequence, and so does reset with its release: the two
+  // edges after RST_N rises take no command (the synchroniser still holds the state in reset), so
+  // IDLE stays low until the first edge that can take one
+  assign IDLE = rst_n & ~(busy | late);
 
   // ---- command decode ------------------------------------------------------------------
   // exactly one strobe (two or more at once are refused)

@@ -105,7 +105,7 @@ w("* eq_lo, EQ seen low (bitlines released from VBLEQ): one skewed inverter, a s
 w("* weak PMOS, so eq_lo rises only once EQ is below ~0.3 V, well under VBLEQ + Vt, where the")
 w("* equalizers have let go. One stage, not two: revision 2's first cut added an inverter after it,")
 w("* so WLEN was set while EQ was still high and the wordline followed EQ's fall only by a race")
-w("* (docs/failures.md, entry 38)")
+w("* (doc/failures.md, entry 38)")
 w("XPde0 eq_lo EQ VARY VARY sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1")
 w("XNde0 eq_lo EQ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
 inv("rw1", "ROWEN", "rowen_b", why="ROWEN buffered")

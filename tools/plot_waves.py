@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Plots one activate-precharge of the bank from the waves bench (bench/waves.sp) into
-docs/activate_tt.png. Usage: python3 tools/plot_waves.py RUN_FOLDER TITLE"""
+doc/activate_tt.png. Usage: python3 tools/plot_waves.py RUN_FOLDER TITLE"""
 import sys
 
 import matplotlib
@@ -38,7 +38,7 @@ def main():
     b.set_xlabel("ns")
     b.legend(loc="right", fontsize=8, ncol=2)
     fig.tight_layout()
-    fig.savefig("docs/activate_tt.png", dpi=80)
+    fig.savefig("doc/activate_tt.png", dpi=80)
 
 
 if __name__ == "__main__":

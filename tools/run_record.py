@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Per-corner tables for a run record in docs/runs/, from a finished signoff run.
+"""Per-corner tables for a run record in doc/runs/, from a finished signoff run.
 
 Usage: python3 tools/run_record.py BUILD_SIGNOFF_DIR > tables.md
 BUILD_SIGNOFF_DIR is the build/signoff folder of a whole run (gelram/ and column/ inside).

@@ -52,7 +52,7 @@ Supplies: VARY 1.08 to 1.32 V (array, equalize and logic), VPP 3.0 to 3.6 V (wor
 
 Every figure below is from the stage-2 sign-off run: `bash .ci/run` on a clean clone of commit
 48f4e24 with an empty HOME, 2026-12-24, which runs `signoff run` on signoff/column.toml and
-signoff/gelram.toml (recorded with every corner in docs/runs/2026-12-24-stage2-signoff.md). The
+signoff/gelram.toml (recorded with every corner in doc/runs/2026-12-24-stage2-signoff.md). The
 folded column is drawn (layout/column.py), DRC-clean, LVS-matched and extracted (Magic, C only);
 every bench simulates the extracted column, with the periphery (ctrl, row decoder, wordline drivers,
 far-end detector, SAN/SAP drivers, io, the sequencer's kit cells) from its schematic, so signoff
@@ -67,7 +67,7 @@ named.
 | 2 | the same, the drawn column alone with its timing periphery (signoff/column.toml) | >= 120 mV | 139.8 mV | sf (tt: 192.2) | met (extracted column) |
 | 3 | sense-amplifier offset sigma, 50 fixed-seed samples | <= 8 mV | 4.75 mV | tt | met (schematic) |
 | 4 | wordline rise to a 90% bitline split | <= 12 ns | 9.62 ns | fs (slow: 8.12) | met (extracted column) |
-| 5 | energy per activate-precharge cycle, VARY + VPP | <= 4 pJ | 4.19 pJ | tt | **missed, pending** (VARY 2.77 of it the sequencer 1.10, VPP 1.43; three revision-2 attempts, docs/failures.md) |
+| 5 | energy per activate-precharge cycle, VARY + VPP | <= 4 pJ | 4.19 pJ | tt | **missed, pending** (VARY 2.77 of it the sequencer 1.10, VPP 1.43; three revision-2 attempts, doc/failures.md) |
 | 6 | standby current with refresh every 8 ms, VARY + VPP | <= 400 nA | 37.2 nA | tt | met (the row is at tt; other corners below) |
 | 7 | retention, worst cell, 4-sigma offset plus noise | >= 16 ms | not built | fast, 1.08 V, 85 C | pending: model (stage 3); hand estimate from the leakage table 43.9 ms |
 | - | sequencer bench, reset test, OpenROAD flow | | not built | | pending (stage 3) |
@@ -75,7 +75,7 @@ named.
 Drawn column: 14.88 x 74.14 um, 1103.2 um2 (signoff's area figure); the 16 columns are 17651 um2,
 and the bank with its periphery is estimated at about 0.021 mm2 (the periphery, not drawn yet, taken
 as a fifth of the array). The project's own rows (design review cases, history, power-up, VARY 1.32 V
-with VPP 3.0 V) are all met at every corner; docs/review.md says where each review finding is shown.
+with VPP 3.0 V) are all met at every corner; doc/review.md says where each review finding is shown.
 
 Standby (bench standby, `signoff sim signoff/gelram.toml standby --corner C`, commit c530768,
 2026-12-24; the specification's row is at tt only):
@@ -110,13 +110,13 @@ the wordline drivers' shifters, their inputs not yet driven, draw up to 1.55 mA 
 4.0 to 11.5 nC over the ramp) and a wordline floats up to 1.14 V while VARY is below half (fast);
 with VARY first VPP draws at most 0.2 uA and no wordline passes 0.14 V.
 
-![the drawn column](docs/column_layout.png)
+![the drawn column](doc/column_layout.png)
 
 The drawn folded column (`make layout`: layout/column.py with gdstk, the picture drawn by
 layout/png.py): 8 physical rows of two cells on the MIM pitch, the equalizer, the latch and the
 column switches below, wordlines in Metal1 over their gates.
 
-![one activate and precharge at typical](docs/activate_tt.png)
+![one activate and precharge at typical](doc/activate_tt.png)
 
 One activate and precharge of row 0 at tt, 27 C (`make plots`: `signoff sim signoff/gelram.toml
 waves --corner tt`, commit c530768, 2026-12-24). Top: ROWEN rises, EQ falls, then the wordline rises
@@ -148,9 +148,9 @@ $PDK_ROOT.
 | bench/ | ngspice decks, one a bench; the d_cosim hosts of the sequencer, and the pattern host's wiring that bench/pattern.sp and tests/cases/seq_smoke.sp include (pattern_host_io.sp) |
 | rtl/ | the sequencer |
 | flow/ | synthesis script of the sequencer |
-| layout/ | the drawn folded column: layout/pcells.py writes the kit's PCells (KLayout), layout/column.py places and wires them (gdstk), layout/png.py draws docs/column_layout.png; `make layout` builds build/layout/gelram_column.gds, never committed |
+| layout/ | the drawn folded column: layout/pcells.py writes the kit's PCells (KLayout), layout/column.py places and wires them (gdstk), layout/png.py draws doc/column_layout.png; `make layout` builds build/layout/gelram_column.gds, never committed |
 | tools/ | sizing tables (tools/tables.py writes tools/tables/*.csv), netlist generators, the Verilog-to-SPICE writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | datasheet notes, design failures (docs/failures.md), the review table (docs/review.md), runs (docs/runs/) |
+| doc/ | datasheet notes, design failures (doc/failures.md), the review table (doc/review.md), runs (doc/runs/) |
 | doc/ | the design review record (doc/design_review.rst): the review cases that held for the plan |
 | tests/ | planted faults, cases and fixtures |

@@ -15,7 +15,7 @@ Runs are `signoff sim signoff/gelram.toml BENCH --corner C` unless another comma
 | 6 | gelram_ctrl | The control latch never reset, and its idle current was ~100 uA. | SPICE names are case-insensitive: internal nets `rowen` and `wlen` were the ports ROWEN and WLEN, so buffers drove their own inputs. | Internal nets renamed (`rowen_i`, `wlq`, `wlq_b`); the generator's docstring states the rule. |
 | 7 | test deck of gelram_ctrl | `v(eq)` in .control gave a parse error and the deck wrote nothing. | `eq` is a comparison operator in ngspice expressions. | No net is named `eq`, `ne`, `gt`, `lt`, `ge`, `le`, `and`, `or` or `not`; the bank's EQ net is `EQN`. |
 | 8 | whole bank | The operating point failed (gmin and source stepping, then NaN) after 6 minutes, while every block alone solved in seconds. | 272 storage nodes isolated by off access devices leave the matrix near-singular at the bank's size. | `.options rshunt=1e14` (12 fA a node, far under the cells' own leakage) and KLU: the operating point solves in 6 s. |
-| 9 | pattern host | A 45-bit output port of the d_cosim host was garbled and the run hung. | ngspice's Icarus link carries one 32-bit value per port. | Two output ports of at most 32 bits (tool trap; see docs/review.md). |
+| 9 | pattern host | A 45-bit output port of the d_cosim host was garbled and the run hung. | ngspice's Icarus link carries one 32-bit value per port. | Two output ports of at most 32 bits (tool trap; see doc/review.md). |
 | 10 | pattern host | The design never clocked in the first probe. | d_cosim maps the first listed node to a port's MSB. | Node lists written MSB first. |
 | 11 | yosys script | Yosys stopped with "file not found" on `$PDK_ROOT` in flow/synth.ys. | A .ys script expands no variables. | `make logic` links the Liberty file into build/logic. |
 | 12 | bench/offset.sp | The first bisection step was exactly 0 V; with no mismatch the latch stayed metastable. | A symmetric search window. | Search -40 to +41 mV: no step is 0. |
@@ -49,11 +49,33 @@ Runs are `signoff sim signoff/gelram.toml BENCH --corner C` unless another comma
 | 34 | quarter replica wordline | The quarter-scale copy of the lean driver (s = 0.25 into 4 cells and 5 fF) rose and fell 0.13-0.34 ns before the real wordline at tt and slow. | A's fixed load no longer scales: in the lean driver it is small beside the output gates, so the quarter copy is lightly loaded at A. | Far-end detection (gelram_wldet): one HV NMOS at each wordline's far end into a wired NOR; the replica and its driver are gone. |
 | 35 | gelram_ctrl, WLUP_N detector | A detector PMOS W 0.15 L 0.5 saw the wordline down 3-5 ns late. | WLUP_N's rise through a minimum PMOS into the 16 detector drains and ~25 fF of wire. | PMOS W 0.3 L 0.3: the wordline seen up at 1.28-1.52 V, 0.08-0.22 ns before its 50% point, and seen down 1.2-1.9 ns after its falling 50% point with it below 11 mV (scratch deck, five corners). |
 | 36 | gelram_ctrl | Its delay chains drew 49.6 and 94 fC a cycle (the two longest). | MOS load capacitors and W 0.3 stages. | Chains of W 0.15 inverters with long L and no MOS capacitors: 16 and 21 fC with the delays within ~10% at every corner (scratch chain deck). |
-| 37 | gelram_eq | History at sf: signal_hist 119.6 mV against 120 (row missed by 0.4 mV), with 0 of 20 bits wrong. | EQ's fall kicked both bitlines 118 mV below VBLEQ through the W 3 short's gate (0.538 to 0.420 V), and the NMOS latch began with the common mode near 0.3 V. | Short W 3 to W 2 (layout pc_eqs too): signal_hist 132.5 mV at sf (history, sf), the drawn column 139.9 mV at sf against 126.7 (`signoff run -j 5 signoff/column.toml`, all five corners, DRC and LVS clean), the step 85.6 mV at tt against 108.7 (pattern, tt); at slow the residual rose from 4.05 to 35.0 mV, with signal_hist still 174.1 mV (history, slow; all 2026-12-24). The step is still far above the few mV aimed at: docs/review.md, S2. |
+| 37 | gelram_eq | History at sf: signal_hist 119.6 mV against 120 (row missed by 0.4 mV), with 0 of 20 bits wrong. | EQ's fall kicked both bitlines 118 mV below VBLEQ through the W 3 short's gate (0.538 to 0.420 V), and the NMOS latch began with the common mode near 0.3 V. | Short W 3 to W 2 (layout pc_eqs too): signal_hist 132.5 mV at sf (history, sf), the drawn column 139.9 mV at sf against 126.7 (`signoff run -j 5 signoff/column.toml`, all five corners, DRC and LVS clean), the step 85.6 mV at tt against 108.7 (pattern, tt); at slow the residual rose from 4.05 to 35.0 mV, with signal_hist still 174.1 mV (history, slow; all 2026-12-24). The step is still far above the few mV aimed at: doc/review.md, S2. |
 | 38 | gelram_ctrl | With the EQ driver's pull-down made weak in a scratch copy (a study of a slower EQ fall for design review S2), the wordline rose at tt while EQ was still at 0.9 V. | Revision 2's first cut kept two inverters after the new LV EQ detector (stage 1 had three from EQV), so eq_lo was EQ itself: WLEN was set as soon as ROWEN rose, and the wordline followed EQ's fall only by a race that the row eq_first (0.54 to 0.61 ns of lead) could not tell from an interlock. | eq_lo taken straight from the skewed detector (one stage): the wordline now waits for EQ below ~0.3 V; with the weak pull-down it rose only once EQ was at ~0.3 V, and with the committed driver 1.16 ns after EQ's 10% at tt (waves, scratch and committed, tt, 2026-12-24). |
 | 39 | bench/powerup.sp | VPP first at sf stopped with "timestep too small" at 16.98 us (node lpre_n) with a 5 ns time-step limit. | VARY passing ~0.74 V while the sequencer's flops resolve; 5 ns steps there were too coarse for the solver. | 4 ns limit: runs at sf and agrees with a 2 ns limit to 4 digits (scratch copies of the deck, sf, VPP first, 2026-12-24). |
 | 40 | bench/history.sp, bench/powerup.sp | After entry 38's ctrl fix, history at sf stopped with "timestep too small" at 316 ns (node _037_ of the transistor sequencer) and powerup at sf, VPP first, again at 16.98 us (node acc_rw), though both had run before the fix. | A numerical stall of gear integration in the synthesized sequencer's cells, moved by any change of the time steps (tmax 0.5 ns, rshunt 1e11 or abstol 1e-10 each let history run at sf; rshunt 1e11 did not save powerup). | Trapezoidal integration in both decks: history at sf, slow and fs and powerup at sf ran, with gear's earlier figures to 3-4 digits (scratch copies, 2026-12-24; CI run at every corner). |
 | 41 | bench/rowdec.sp | The planted row-decoder fault was not caught in the first clean-clone CI run of stage 2: at slow, fast and sf the faulted bench stopped ("SEL5 never rose", exit 1), so signoff saw no value instead of a failing one. | The deck quit when a SEL's delay measure failed, though a SEL that never switches is exactly a decode error. | A SEL that never crosses VARY/2 counts as a decode error and the failed measure is listed in the bench's may_fail: the fault gives 4 errors at every corner and the unfaulted bench 0 (scratch copy with the patch applied, five corners, 2026-12-24). |
+
+## Stage 3 (issue 7): the model, the sequencer's benches and flow
+
+Model figures are from `signoff sim signoff/gelram.toml model --corner C` on the working tree before
+commit debd9ba (2026-12-24); each row is one model revision against the same extracted column.
+
+| # | block | what failed | cause | fix |
+|---|---|---|---|---|
+| 42 | model/gelram.py | The first model, linear charge sharing (the BL/BLB capacitance matrix from AC, Cs, the kick at the precharge level), missed model_signal: 22.7% at fast (model 209.9 mV, column 171.1 mV), 18.8% at fs, 6-7% elsewhere. | The latch conducts before SEN: SAN and SAP float near VBLEQ, and a split of a few hundred mV turns on the device whose source is the low bit line (NMOS) or the high one (PMOS), most at the hot corners. | The latch's drain current against gate and drain (DC tables of the drawn devices) integrated from the wordline's rise to ctrl's SEN: 11.2% at fast. |
+| 43 | model/gelram.py | 11.7% at fast with SAN and SAP followed through the wait. | A measure named `san` shadowed the node vector v(san), so the waveform written was a constant; with it fixed, BL and BLB did not follow SAN/SAP's 70 mV drop at EQS's fall. A first coupling taken from the AC transfer's real part counted the latch's conduction twice (12.8% at fast, VARY 1.08 V). | Measures renamed; the cell shares through its access device's I-V; SAN/SAP's moves couple into the pair through the capacitance alone (imaginary part of the admittance): 10.03% at fast. |
+| 44 | model/gelram.py | 10.03% at fast (limit 10): the empty cell's signal 17 mV high, the full cell's 10 mV high. | The kick was taken with the cell and bit line at the precharge level; the channel under the access gate draws more charge from them the lower the level they end at (empty cell), less for a full cell. | The kick's slope against that level from two more held cells, 0.3 V below and above: 4.1% at fast, 7.0% at sf, the worst corner. Met at every corner. |
+| 45 | flow/ | With port delays counted from the CLK port, the tree's hold repair needed 63 buffers (hold WNS -1.07 ns). | The tree's ~1 ns latency through two levels of clock gates, against host flops assumed clocked at the port. | Port delays counted from the tree's arrival, timing repaired after CTS in POST_CTS_TCL: 14 hold buffers remain. |
+| 46 | flow/ | The tree's mean latency added to the port delays as a number stopped the tree stage with RSZ-0060 (buffer limit, hold -0.12 ns). | With both corners loaded, that number mixes the slow corner's latency into the fast corner's checks. | A -reference_pin, which the timer resolves at each corner. |
+| 47 | bench/powerup.sp (CI time) | To save CI time, a 10 ns time-step limit through the ramps (against 4 ns) stopped slow, VPP first, with "timestep too small" at 20.47 us (node lpre_n, after the ramps); 8 ns stopped sf and slow, VPP first, at 16.97 and 17.09 us; 10 ns with corners every 4 ns while VARY passes 30% to 100% stopped sf, VPP first, at 16.98 us (node lpre_n). | The transistor sequencer's flops resolving as VARY passes ~0.74 V with VPP up are a stiff point; larger steps before it, or breakpoints in it, leave the solver in a state it cannot leave. | Not taken: the bench keeps its 4 ns limit (scratch runs of `signoff sim signoff/gelram.toml powerup`, all ten runs each, 2026-12-24). |
+| 48 | bench/history.sp (CI time) | reltol 1e-3 (against 1e-4) ran history at sf in 250 s against 429 s but gave signal_hist 123.9 mV against 132.4 mV. | The signal at SEN after an opposite-polarity activate is a small difference of large swings, and the looser tolerance moved it by 8.5 mV. | Not taken (scratch run of `signoff sim signoff/gelram.toml history --corner sf`, 2026-12-24). |
+
+Not failures, but found by the sequencer's bench (bench/seq_tb.sv states its reading of each):
+the architecture's protocol table gives "ACT from k+tRP (1)" where revision 2 and the RTL use
+tRP = 2; the two CLK edges after RST_N rises are ignored without a REFUSED pulse while IDLE is
+already high (the datasheet says the first command is taken at the third edge); the clock tree the
+flow builds (41 buffers for 31 flops and 6 gates) is not in the netlist the energy and standby
+benches simulate, so the energy row's sequencer share (1.10 pJ) is low by that tree's charge.
 
 ## Energy per cycle (specification row 5, limit 4 pJ at typical): attempts
 
