@@ -637,8 +637,8 @@ with open(os.path.join(RUN, "misread.csv"), "w") as f:
     R = RET1 if np.isfinite(RET1) and RET1 > 0 else 1e-3
     refreshes = [0.8 * R, 0.8 * R + 1.15 * R]
     h = R / 200
-    v, t = START1, 0.0
-    while t < refreshes[-1] + 0.5 * R:
+    v, t, t_end = START1, 0.0, refreshes[-1] + 0.5 * R
+    while t < t_end:
         ev = ""
         if refreshes and t >= refreshes[0]:
             refreshes.pop(0)

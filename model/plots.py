@@ -76,7 +76,7 @@ ax.axhline(thr, color="r", ls="--", lw=1, label="read as 1 above %.2f V" % thr)
 for x in r:
     if x["event"]:
         ax.annotate(x["event"], (float(x["time_ms"]), float(x["v_sn"])), fontsize=6,
-                    xytext=(-40, 12), textcoords="offset points")
+                    xytext=(8, -28), textcoords="offset points")
 ax.set_xlabel("time (ms)")
 ax.set_ylabel("storage node (V)")
 ax.set_title("A stored 1 refreshed late: misread, restored as 0", fontsize=10)
