@@ -83,7 +83,10 @@ CSAP sap 0 34.2f
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .save v(vary) v(rowen) v(sen) v(bl) v(blb) v(wl0) v(wl1) v(wlup_n) v(eql)
 .control
-tran 10p 150n
+* steps of at most 50 ps (without the fourth argument the 10 ps print step was the limit): against
+* 10 ps, signal_mv agreed at all five corners within 0.25 mV, in a fifth of the time (scratch runs of
+* signoff sim signoff/column.toml column, 2026-12-24; doc/failures.md, entry 50)
+tran 10p 150n 0 50p
 meas tran vd avg v(vary) from=0 to=1n
 let vh = vd/2
 meas tran t_act when v(rowen)=$&vh rise=1

@@ -61,8 +61,10 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 + v(xb.xcol15.xc15_sn)
 
 .control
-* the host's script ends (DONE) at about 4.59 us
-tran 1n 4700n
+* the host's script ends (DONE) at about 4.59 us. Steps of at most 2 ns (the print step sets the
+* limit): against 1 ns every figure agreed at all five corners to 0.003 ns and cm_step_mv to 0.4 mV,
+* in 16% less time (scratch runs, 2026-12-24; doc/failures.md, entry 49)
+tran 2n 4700n
 let last = length(time) - 1
 let th = v(vary)[last]/2
 meas tran vd avg v(vary) from=0 to=1n

@@ -28,7 +28,9 @@ XB vary vpp 0 vbleq 0 0 0 0 rowen 0 0 0 0 0 0 0 0 0 0 dr0 dr1 dr2 dr3 gelram_ban
 + v(xb.bl8) v(xb.blb8) v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11)
 + v(xb.bl12) v(xb.blb12) v(xb.bl13) v(xb.blb13) v(xb.bl14) v(xb.blb14) v(xb.bl15) v(xb.blb15)
 .control
-tran 10p 25n
+* steps of at most 50 ps (the 10 ps print step was the limit): against 10 ps, signal_mv agreed at all
+* five corners within 0.2 mV, in a third of the time (scratch runs, 2026-12-24; doc/failures.md, entry 50)
+tran 10p 25n 0 50p
 meas tran vd avg v(vary) from=0 to=1n
 let vh = vd/2
 meas tran t_act when v(rowen)=$&vh rise=1

@@ -67,7 +67,8 @@ CSAP sap 0 31.9f
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .save v(vary) v(vpp) v(rowen) v(sen) v(wl0) v(san) v(sap) v(bla) v(blba) v(blb) v(blbb)
 .control
-tran 10p 25n
+* steps of at most 50 ps, as bench/share.sp and bench/column.sp
+tran 10p 25n 0 50p
 meas tran vd avg v(vary) from=0 to=1n
 let vh = vd/2
 meas tran vw max v(wl0)

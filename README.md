@@ -145,12 +145,12 @@ $PDK_ROOT.
 | folder | what |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits (gelram_ctrl.sp and gelram_bank.sp are written by tools/gen_ctrl.py and tools/gen_bank.py) |
-| bench/ | ngspice decks, one a bench; the d_cosim hosts of the sequencer, and the pattern host's wiring that bench/pattern.sp and tests/cases/seq_smoke.sp include (pattern_host_io.sp) |
-| rtl/ | the sequencer |
-| flow/ | synthesis script of the sequencer |
-| layout/ | the drawn folded column: layout/pcells.py writes the kit's PCells (KLayout), layout/column.py places and wires them (gdstk), layout/png.py draws doc/column_layout.png; `make layout` builds build/layout/gelram_column.gds, never committed |
-| tools/ | sizing tables (tools/tables.py writes tools/tables/*.csv), netlist generators, the Verilog-to-SPICE writer |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet notes, design failures (doc/failures.md), the review table (doc/review.md), runs (doc/runs/) |
-| doc/ | the design review record (doc/design_review.rst): the review cases that held for the plan |
-| tests/ | planted faults, cases and fixtures |
+| bench/ | ngspice decks, one a bench; the d_cosim hosts of the sequencer and the pattern host's wiring (pattern_host_io.sp); the sequencer's Icarus benches (seq_tb.sv, seqreset_tb.sv, run by seq.sh) |
+| rtl/ | the sequencer and its clock gate |
+| model/ | the model (gelram.py, bench model), the extracted-column deck it is compared with (share.sp), its curves (plots.py) |
+| flow/ | synthesis script for the transistor netlist (synth.ys); the sequencer through the stock OpenROAD flow (run.sh, config.mk, constraint.sdc, sta.tcl and the flow's hooks) |
+| layout/ | the drawn folded column: layout/pcells.py writes the kit's PCells (KLayout), layout/column.py places and wires them (gdstk), layout/png.py draws the layout pictures; `make layout` builds build/layout/gelram_column.gds, never committed |
+| tools/ | sizing tables (tools/tables.py writes tools/tables/*.csv), netlist generators, the Verilog-to-SPICE writer, the run-record tables |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the datasheet (datasheet.md) and its plots, design failures (failures.md), the review table (review.md), the design review record (design_review.rst), sign-off runs (runs/) |
+| tests/ | planted faults (faults/), cases the project writes (cases/) |

@@ -69,6 +69,8 @@ commit debd9ba (2026-12-24); each row is one model revision against the same ext
 | 46 | flow/ | The tree's mean latency added to the port delays as a number stopped the tree stage with RSZ-0060 (buffer limit, hold -0.12 ns). | With both corners loaded, that number mixes the slow corner's latency into the fast corner's checks. | A -reference_pin, which the timer resolves at each corner. |
 | 47 | bench/powerup.sp (CI time) | To save CI time, a 10 ns time-step limit through the ramps (against 4 ns) stopped slow, VPP first, with "timestep too small" at 20.47 us (node lpre_n, after the ramps); 8 ns stopped sf and slow, VPP first, at 16.97 and 17.09 us; 10 ns with corners every 4 ns while VARY passes 30% to 100% stopped sf, VPP first, at 16.98 us (node lpre_n). | The transistor sequencer's flops resolving as VARY passes ~0.74 V with VPP up are a stiff point; larger steps before it, or breakpoints in it, leave the solver in a state it cannot leave. | Not taken: the bench keeps its 4 ns limit (scratch runs of `signoff sim signoff/gelram.toml powerup`, all ten runs each, 2026-12-24). |
 | 48 | bench/history.sp (CI time) | reltol 1e-3 (against 1e-4) ran history at sf in 250 s against 429 s but gave signal_hist 123.9 mV against 132.4 mV. | The signal at SEN after an opposite-polarity activate is a small difference of large swings, and the looser tolerance moved it by 8.5 mV. | Not taken (scratch run of `signoff sim signoff/gelram.toml history --corner sf`, 2026-12-24). |
+| 49 | bench/pattern.sp (CI time) | Stage 3's new benches (model, seq, seqreset, flow and two faults, ~700 CPU-s) put CI over its 30 minutes. | CI is bound by the sum of its runs' CPU time on 8 cores. | pattern's step limit 2 ns against 1 ns (its print step): every figure at all five corners agreed (wl_lead_ns within 0.003 ns, cm_step_mv within 0.4 mV, the same bits) in 650-700 s a run against 800-860 s (scratch runs of `signoff sim signoff/gelram.toml pattern`, 2026-12-24). |
+| 50 | bench/column.sp, bench/share.sp, model/share.sp (CI time) | The column bench took 126-144 s a run and share 75-82 s for 150 and 25 ns of simulation. | Without a fourth argument ngspice limits the step to the print step, here 10 ps. | An explicit 50 ps limit: signal_mv within 0.25 mV of the 10 ps runs at all five corners (column 192.10 against 192.17 mV at tt, 139.77 against 139.80 at sf; share 219.00 against 219.04, 172.85 against 172.88), the full-cell signals within 3 mV, in 26-30 s (column) and 17-27 s (share) a run (scratch runs of `signoff sim signoff/column.toml column` and `signoff sim signoff/gelram.toml share`, 2026-12-24, against the stage-2 CI run's). |
 
 Not failures, but found by the sequencer's bench (bench/seq_tb.sv states its reading of each):
 the architecture's protocol table gives "ACT from k+tRP (1)" where revision 2 and the RTL use
