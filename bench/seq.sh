@@ -13,7 +13,7 @@ rtl="rtl/gelram_seq.sv rtl/gelram_cg.sv"
 net=build/logic/gelram_seq_syn.v
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-iverilog -g2012 -Wall -o "$dir/${tb}_rtl.vvp" "bench/$tb.sv" $rtl
+iverilog -g2012 -Wall -I bench -o "$dir/${tb}_rtl.vvp" "bench/$tb.sv" $rtl
 vvp -n "$dir/${tb}_rtl.vvp" > "$dir/${tb}_rtl.log"
 
 # Icarus cannot compile the kit models' specify blocks ("sorry: ifnone with an edge-sensitive
@@ -22,7 +22,7 @@ vvp -n "$dir/${tb}_rtl.vvp" > "$dir/${tb}_rtl.log"
 for f in $net $rtl; do [ -f "$f" ] || { echo "$tb: $f missing (make logic)" >&2; exit 1; }; done
 for f in $rtl; do [ "$net" -nt "$f" ] || { echo "$tb: $net older than $f (make logic)" >&2; exit 1; }; done
 sed -e '/^\s*specify/,/^\s*endspecify/d' -e 's/delayed_//g' "$cells/sg13g2_stdcell.v" > "$dir/cells.v"
-iverilog -g2012 -DGATES -o "$dir/${tb}_gates.vvp" "bench/$tb.sv" bench/gelram_seq_gates.sv \
+iverilog -g2012 -DGATES -I bench -o "$dir/${tb}_gates.vvp" "bench/$tb.sv" bench/gelram_seq_gates.sv \
   "$net" "$dir/cells.v" "$cells/sg13g2_udp.v"
 vvp -n "$dir/${tb}_gates.vvp" > "$dir/${tb}_gates.log"
 

@@ -24,15 +24,8 @@ module seqreset_tb;
   wire  [3:0] DOUT, BRA, CSL, DW;
   wire        REFUSED, IDLE, ROWEN, LPRE_N, WE;
 
-  // the RTL, or with GATES defined the synthesized netlist (make logic) behind vector ports
-`ifdef GATES
-  gelram_seq_gates dut (
-`else
-  gelram_seq dut (
-`endif
-    .CLK(CLK), .RST_N(RST_N), .ACT(ACT), .RD(RD), .WR(WR), .PRE(PRE), .REF(REF), .RA(RA), .CA(CA),
-    .DIN(DIN), .DR(DR), .DOUT(DOUT), .REFUSED(REFUSED), .IDLE(IDLE), .BRA(BRA), .ROWEN(ROWEN),
-    .CSL(CSL), .LPRE_N(LPRE_N), .WE(WE), .DW(DW));
+  // the sequencer under test, RTL or synthesized netlist (bench/seq_dut.svh)
+`include "seq_dut.svh"
 
   wire [20:0] outs = {DOUT, BRA, CSL, DW, REFUSED, IDLE, ROWEN, LPRE_N, WE};
 

@@ -17,6 +17,9 @@ column), in $SIGNOFF_DIR, one ngspice run a deck:
            temperature
   latch    the drawn latch's devices: metastable point, gm of each pair (Pelgrom offset), and
            .noise of one half as an amplifier (no KLU: it breaks .noise)
+  latchiv  DC tables: each latch device's current against gate and drain (SAN, SAP as the share
+           run has them), and the access device's against storage node and bit line, its gate at
+           the wordline's top (the sharing and the latch's conduction before SEN)
 
 The model (equations below, in the order of the datasheet):
 
@@ -92,6 +95,11 @@ def ngspice(name, body):
             except ValueError:
                 fail("%s: unparsed value in '%s'" % (name, l.strip()))
     return out
+
+
+def report(**exprs):
+    """Control lines that print each expression as a 'MODEL key value' line."""
+    return "\n".join('let %s = %s\necho "MODEL %s $&%s"' % (k, e, k, k) for k, e in exprs.items())
 
 
 def need(d, keys, name):
@@ -216,49 +224,19 @@ I3 0 cs dc 0 ac 1
 .control
 set num_threads=1
 ac lin 1 {F} {F}
-let z11r = real(v(bl))
-echo "MODEL z11r $&z11r"
-let z11i = imag(v(bl))
-echo "MODEL z11i $&z11i"
-let z21r = real(v(blb))
-echo "MODEL z21r $&z21r"
-let z21i = imag(v(blb))
-echo "MODEL z21i $&z21i"
-let zci = imag(v(cs))
-echo "MODEL zci $&zci"
+{report(z11r="real(v(bl))", z11i="imag(v(bl))", z21r="real(v(blb))", z21i="imag(v(blb))", zci="imag(v(cs))")}
 alter @i1[acmag]=0
 alter @i2[acmag]=1
 ac lin 1 {F} {F}
-let z12r = real(v(bl))
-echo "MODEL z12r $&z12r"
-let z12i = imag(v(bl))
-echo "MODEL z12i $&z12i"
-let z22r = real(v(blb))
-echo "MODEL z22r $&z22r"
-let z22i = imag(v(blb))
-echo "MODEL z22i $&z22i"
+{report(z12r="real(v(bl))", z12i="imag(v(bl))", z22r="real(v(blb))", z22i="imag(v(blb))")}
 alter @i2[acmag]=0
 alter @vsan[acmag]=1
 ac lin 1 {F} {F}
-let tn_blr = real(v(bl))
-let tn_bli = imag(v(bl))
-let tn_blbr = real(v(blb))
-let tn_blbi = imag(v(blb))
-echo "MODEL tn_blr $&tn_blr"
-echo "MODEL tn_bli $&tn_bli"
-echo "MODEL tn_blbr $&tn_blbr"
-echo "MODEL tn_blbi $&tn_blbi"
+{report(tn_blr="real(v(bl))", tn_bli="imag(v(bl))", tn_blbr="real(v(blb))", tn_blbi="imag(v(blb))")}
 alter @vsan[acmag]=0
 alter @vsap[acmag]=1
 ac lin 1 {F} {F}
-let tp_blr = real(v(bl))
-let tp_bli = imag(v(bl))
-let tp_blbr = real(v(blb))
-let tp_blbi = imag(v(blb))
-echo "MODEL tp_blr $&tp_blr"
-echo "MODEL tp_bli $&tp_bli"
-echo "MODEL tp_blbr $&tp_blbr"
-echo "MODEL tp_blbi $&tp_blbi"
+{report(tp_blr="real(v(bl))", tp_bli="imag(v(bl))", tp_blbr="real(v(blb))", tp_blbi="imag(v(blb))")}
 .endc""")
 need(cm, ["z11r", "z11i", "z21r", "z21i", "z12r", "z12i", "z22r", "z22i", "zci",
           "tn_blr", "tn_bli", "tn_blbr", "tn_blbi", "tp_blr", "tp_bli", "tp_blbr", "tp_blbi"], "cmatrix")
@@ -287,6 +265,12 @@ for j, nm in enumerate(("tn", "tp")):
 
 # ---- 3. the wordline's kick, and the step its fall leaves ------------------------------------
 tr = TR / 0.8                                                 # a linear ramp with the same 10-90%
+# at the end: the charge into each held bit line, and each storage node's level
+MEAS_KICK = "\n".join(["meas tran %s integ i(%s) from=0 to=12n" % (k, src) for k, src in
+                        (("q", "vbl"), ("qa", "vbla"), ("qb", "vblb"))]
+                       + ["meas tran %s find v(%s) at=12n" % (k, n) for k, n in
+                          (("snend", "sn"), ("sna", "sna"), ("snb", "snb"), ("s1", "sn1"), ("s0", "sn0"))]
+                       + ['echo "MODEL %s $&%s"' % (k, k) for k in ("q", "qa", "qb", "snend", "sna", "snb", "s1", "s0")])
 kk = ngspice("kick", f"""
 XM sn wl bl 0 {NL['dev']}
 XC 0 sn cap_cmim {NL['cap']}
@@ -312,22 +296,7 @@ VWLF wlf 0 PWL(0 {VW} 1n {VW} {1e-9 + tr} 0)
 .control
 set num_threads=1
 tran 1p 12n uic
-meas tran q integ i(vbl) from=0 to=12n
-meas tran snend find v(sn) at=12n
-meas tran qa integ i(vbla) from=0 to=12n
-meas tran qb integ i(vblb) from=0 to=12n
-meas tran sna find v(sna) at=12n
-meas tran snb find v(snb) at=12n
-echo "MODEL qa $&qa"
-echo "MODEL qb $&qb"
-echo "MODEL sna $&sna"
-echo "MODEL snb $&snb"
-meas tran s1 find v(sn1) at=12n
-meas tran s0 find v(sn0) at=12n
-echo "MODEL q $&q"
-echo "MODEL snend $&snend"
-echo "MODEL s1 $&s1"
-echo "MODEL s0 $&s0"
+{MEAS_KICK}
 .endc""")
 need(kk, ["q", "snend", "s1", "s0", "qa", "qb", "sna", "snb"], "kick")
 # charge into the held bit line (ngspice's source current is positive from + through the source
@@ -355,6 +324,11 @@ XP dp gp sp sp sg13_lv_pmos {NL['p']}
 VDP dp 0 0
 VGP gp 0 0
 VSP sp 0 {sh['sap']}
+* and the access device of row 0, its gate at the wordline's top
+XM sn wl bl 0 {NL['dev']}
+VWL wl 0 {VW}
+VSN sn 0 0
+VBL bl 0 0
 .control
 set num_threads=1
 set wr_singlescale
@@ -363,6 +337,8 @@ dc vd 0 {VDD} {dvl} vg 0 {VDD} {dvl}
 wrdata latch_n.dat i(vd)
 dc vdp 0 {VDD} {dvl} vgp 0 {VDD} {dvl}
 wrdata latch_p.dat i(vdp)
+dc vbl 0 {VDD} {dvl} vsn 0 {VDD} {dvl}
+wrdata access.dat i(vsn)
 echo "MODEL done 1"
 .endc""")
 need(lt, ["done"], "latchiv")
@@ -389,22 +365,8 @@ def lat(tab, g, d):
             + (1 - fx) * fy * tab[i, j + 1] + fx * fy * tab[i + 1, j + 1])
 
 
-# the access device of row 0 with its gate at the wordline's top: current from the storage node to
-# the bit line against both
-ac = ngspice("access", f"""
-XM sn wl bl 0 {NL['dev']}
-VWL wl 0 {VW}
-VSN sn 0 0
-VBL bl 0 0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vbl 0 {VDD} {dvl} vsn 0 {VDD} {dvl}
-wrdata access.dat i(vsn)
-echo "MODEL done 1"
-.endc""")
-need(ac, ["done"], "access")
+# the access device of row 0 with its gate at the wordline's top (from the latchiv run): current
+# from the storage node to the bit line against both
 I_ACC = table("access.dat")                                     # [SN, BL]: current SN -> BL
 
 SP = np.loadtxt(os.path.join(RUN, "share_sanp.dat"), skiprows=1)

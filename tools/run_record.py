@@ -43,7 +43,8 @@ def values_table(csv_path):
 def bench_figures(bench_dir):
     """Closing figures of every run folder of one bench: {run: {name: value}}."""
     runs = {}
-    for log in sorted(Path(bench_dir).glob("*/run.log")):
+    logs = sorted(Path(bench_dir).glob("*/run.log")) or sorted(Path(bench_dir).glob("*/command.log"))
+    for log in logs:   # a deck's run.log, or a command bench's command.log
         figs = {}
         for line in log.read_text(errors="replace").splitlines():
             m = LINE.match(line)
@@ -78,6 +79,13 @@ def main():
         ("share", ["signal_mv", "signal_full_mv", "signal_empty_mv", "t_sen_ns"]),
         ("shifter", ["t_rise_ns", "t_fall_ns", "q_flip_fc", "i_vpp_static_na", "hv_vgs_max"]),
         ("energy", ["e_cycle_pj", "e_vary_pj", "e_seq_pj", "e_vpp_pj", "e_vbleq_pj", "t_wl_open_ns"]),
+        ("model", ["retention_ms", "signal_model_mv", "signal_column_mv", "signal_error_pct",
+                   "offset_sigma_mv", "noise_sigma_mv", "margin_mv", "cs_ff", "cbl_ff", "kick_mv",
+                   "leak_stored1_fa", "bits_lost_at_16ms"]),
+        ("seq", ["failures", "commands", "failures_gates", "checked_busy", "checked_trcd", "checked_trp"]),
+        ("seqreset", ["unknown_outputs", "unknown_outputs_gates", "samples"]),
+        ("flow", ["violations", "slack_slow_ns", "slack_fast_ns", "setup_slack_slow_ns", "hold_slack_fast_ns",
+                  "cells", "area_um2", "die_area_um2"]),
         ("standby", ["i_standby_na", "i_idle_na", "i_idle_seq_na", "i_idle_vary_na", "i_idle_vpp_na", "q_ref_pc"]),
     ]
     for bench, names in extras:

@@ -12,17 +12,17 @@ command given. "Scratch" marks a run in a scratch folder that is not a project b
 | # | finding | where it is shown | result |
 |---|---|---|---|
 | R1 | level shifters cannot flip at slow/sf, -40 C with a 4x NMOS | gelram_wldrv: keepers W 0.15 L 5 against NMOS W 3 L 0.45, DC ratio at sf, -40 C, VARY 1.08 V, VPP 3.6 V, written beside the devices; bench/shifter.sp (t_rise_ns, t_fall_ns, q_flip_fc at tt, slow, sf, fast, fs); the pattern and wlsense rows at sf and slow | ratio 20.1x (scratch DC run, drains at VPP/2); shifter at slow: 1.18 / 1.21 ns rise / fall, at sf 0.97 / 0.95 ns; pattern at sf and slow: 0 of 128 bits wrong; wlsense t_split 5.86 ns at sf, 6.58 ns at slow (stage-1 sign-off run (doc/runs/2026-12-24-stage1-signoff.md)); power-up in both orders at every corner: rows powerup_rows_open, powerup_wrong, powerup_refused met (stage-2 CI run, doc/runs/2026-12-24-stage2-signoff.md) |
-| R2 | a WR left LPRE_N low, so LIO precharge fought the write | rtl/gelram_seq.sv raises LPRE_N with CSL at a WR's edge and lowers it at the next; pattern row at every corner | pattern tt: bits_wrong 0 of 128; the sequencer bench (bench/seq_tb.sv) asserts LPRE_N high whenever WE is high at every cycle of 24283 seeded commands, 4096 of them accepted writes: failures 0, on the RTL and on the synthesized netlist (`signoff sim signoff/gelram.toml seq --corner tt`, 2026-12-24) |
+| R2 | a WR left LPRE_N low, so LIO precharge fought the write | rtl/gelram_seq.sv raises LPRE_N with CSL at a WR's edge and lowers it at the next; pattern row at every corner | pattern tt: bits_wrong 0 of 128; the sequencer bench (bench/seq_tb.sv) asserts LPRE_N high whenever WE is high at every cycle of 24478 seeded commands, 4120 of them accepted writes: failures 0, on the RTL and on the synthesized netlist (stage-3 CI run, doc/runs/2026-12-24-stage3-signoff.md) |
 | R3 | wire loads counted twice once the column is extracted | gelram_colwire, a leaf beside each gelram_column in the bank; the share bench is the whole bank, so it has them | stage 1: present; stage 2: the column is drawn and extracted, gelram_colwire has left the bank, and every bank bench simulates the extracted column (stage-2 CI run) |
 | R4 | write-then-read in one activation, hidden RA0, non-physical checkerboard | bench/pattern_host.sv writes four rows, precharges, activates each again to read; checkerboard on cells (words 0000/1111 alternating); pattern.cells_wrong_side, row cells_wrong_side of signoff/gelram.toml | cells_wrong_side 0 and bits_wrong 0 of 128 at every corner (stage-1 sign-off run (doc/runs/2026-12-24-stage1-signoff.md)) |
-| R5 | RD/WR at ACT + 10 ns, before the split | self-timed sensing; RD/WR from tRCD = 2 cycles (40 ns); wlsense prints t_act_to_split_ns | wlsense tt: t_act_to_split_ns 10.8 ns against 40 ns; the sequencer bench refuses every RD and WR before tRCD (250 checked) and every PRE before tRAS (140): failures 0 (`signoff sim signoff/gelram.toml seq --corner tt`, 2026-12-24); the planted fault tests/faults/seq_trcd_short.patch (tRCD one cycle short) gives 29753 failures |
-| R6 | commands during a REF; clock stopped inside an ACT | busy state and IDLE in the sequencer; the bank senses and restores without the clock (ctrl); the pattern host issues an RD during a REF and stops CLK for 400 ns with row 10 open | ref_busy_refused 1, refused_unexpected 0, row 10 read correctly after the stop, at every corner (stage-1 sign-off run (doc/runs/2026-12-24-stage1-signoff.md)); the sequencer bench refuses every command while a sequence runs (3045 checked, REF phases included) and stops CLK only while IDLE (700 stops): failures 0 (`signoff sim signoff/gelram.toml seq --corner tt`, 2026-12-24) |
+| R5 | RD/WR at ACT + 10 ns, before the split | self-timed sensing; RD/WR from tRCD = 2 cycles (40 ns); wlsense prints t_act_to_split_ns | wlsense tt: t_act_to_split_ns 10.8 ns against 40 ns; the sequencer bench refuses every RD and WR before tRCD (252 checked) and every PRE before tRAS (161): failures 0 (stage-3 CI run, doc/runs/2026-12-24-stage3-signoff.md); the planted fault tests/faults/seq_trcd_short.patch (tRCD one cycle short) gives 29753 failures |
+| R6 | commands during a REF; clock stopped inside an ACT | busy state and IDLE in the sequencer; the bank senses and restores without the clock (ctrl); the pattern host issues an RD during a REF and stops CLK for 400 ns with row 10 open | ref_busy_refused 1, refused_unexpected 0, row 10 read correctly after the stop, at every corner (stage-1 sign-off run (doc/runs/2026-12-24-stage1-signoff.md)); the sequencer bench refuses every command while a sequence runs (3104 checked, REF phases included) and stops CLK only while IDLE (688 stops): failures 0 (stage-3 CI run, doc/runs/2026-12-24-stage3-signoff.md) |
 | R7 | column switch loses to a fast latch PMOS on write at sf | latch PMOS W 1 L 1; switch W 0.5 L 0.13 (W/L 3.8 >= 1.5x); pattern at sf and fs | pattern at sf and fs: every write took, 0 of 128 bits wrong, cells_wrong_side 0 (stage-1 sign-off run (doc/runs/2026-12-24-stage1-signoff.md)) |
 | R8 | 3.6 V on HV gates against the 3.3 V rating | every HV device whose gate reaches VPP has L >= 0.6 um; pattern.hv_vgs_max; bench/shifter.sp hv_vgs_max (inner nodes of the driver) | pattern tt: 3.33 V; shifter: 3.92 V at sf and 3.73 V at fast (a brief dip of an inner node below VSS during a flip); stage 2's lean driver: 3.72 V at sf, 3.69 V at fast (shifter, 2026-12-24); pattern 3.62 V at sf and 3.61 V at fast (the wordline at VPP 3.6 V; stage-2 CI run); the datasheet states the exposure (stage 3) |
-| R9 | no reset anywhere | RST_N on the sequencer, asynchronous assert, synchronous release; the pattern and wlsense hosts start from reset | pattern tt from reset: bits_wrong 0; seqreset: unknown_outputs 0 over 25691 samples after RST_N falls, from every register unknown, on the RTL and the synthesized netlist (`signoff sim signoff/gelram.toml seqreset --corner tt`, 2026-12-24) |
-| R10 | retention of an L 1 um cell ~7 ms | tools/tables.py: leakage table at fast, 85 C, VARY 1.08 V, bitline at each rail, +3 sigma; cell W 0.3 L 3, cap_cmim 6 x 6 um | tools/tables/leak_fast.csv: 0.508 pA worst at +3 sigma; 49.6 fF (cap bcs) x 0.45 V / 0.508 pA = 43.9 ms (hand estimate from the table); the model (model/gelram.py, bench model) at fast, VARY 1.08 V, 85 C: the drawn cell leaks 0.47 pA at +3 sigma and holds 86 ms against 4-sigma offset plus noise, bit line at the worst rail (`signoff sim signoff/gelram.toml model --corner fast`, 2026-12-24); limit 16 ms, stretch 32 ms |
+| R9 | no reset anywhere | RST_N on the sequencer, asynchronous assert, synchronous release; the pattern and wlsense hosts start from reset | pattern tt from reset: bits_wrong 0; seqreset: unknown_outputs 0 over 25691 samples after RST_N falls, from every register unknown, on the RTL and the synthesized netlist (stage-3 CI run, doc/runs/2026-12-24-stage3-signoff.md); the bench found that the two edges of the release took no command while IDLE was already high: IDLE is now low through them (doc/failures.md, stage 3) |
+| R10 | retention of an L 1 um cell ~7 ms | tools/tables.py: leakage table at fast, 85 C, VARY 1.08 V, bitline at each rail, +3 sigma; cell W 0.3 L 3, cap_cmim 6 x 6 um | tools/tables/leak_fast.csv: 0.508 pA worst at +3 sigma; 49.6 fF (cap bcs) x 0.45 V / 0.508 pA = 43.9 ms (hand estimate from the table); the model (model/gelram.py, bench model) at fast, VARY 1.08 V, 85 C: the drawn cell leaks 0.47 pA at +3 sigma and holds 86.1 ms against 4-sigma offset plus noise, bit line at the worst rail (stage-3 CI run, doc/runs/2026-12-24-stage3-signoff.md); limit 16 ms, stretch 32 ms |
 | R11 | clock energy of the sequencer; co-simulated logic draws nothing | the energy and standby benches run the synthesized sequencer as transistors (make logic) | energy tt: 7.16 pJ, of which the sequencer 1.26 pJ (row 5 missed, pending); standby tt: 37.8 nA; stage 3: the clock tree that the OpenROAD flow builds for the sequencer (41 buffers for 31 flops and 6 clock gates, flow/run.sh) is not in the netlist these benches simulate, so their sequencer share is low by that tree's charge (doc/failures.md, stage 3) |
-| R12 | wordline kick takes ~25% of a stored 0's signal | share reports the smaller polarity at the circuit's own SEN | share tt: 183 mV empty, 365 mV full: the long access device (L 3 um) puts ~9 fC of channel charge on its bitline, +90 mV on both polarities; the model carries the kick (the access device's charge onto its bit line at the wordline's rise, and its slope with the level the cell ends at) and agrees with the extracted column within 7.0% at every corner (model.signal_error_pct, `signoff sim signoff/gelram.toml model`, 2026-12-24) |
+| R12 | wordline kick takes ~25% of a stored 0's signal | share reports the smaller polarity at the circuit's own SEN | share tt: 183 mV empty, 365 mV full: the long access device (L 3 um) puts ~9 fC of channel charge on its bitline, +90 mV on both polarities; the model carries the kick (the access device's charge onto its bit line at the wordline's rise, and its slope with the level the cell ends at) and agrees with the extracted column within 7.1% (sf) at every corner (model.signal_error_pct, stage-3 CI run, doc/runs/2026-12-24-stage3-signoff.md) |
 | R13 | alterparam might redraw mismatch | bench/offset.sp steps its input with `alter` on a source | one seed run twice gave the same offsets (seeds 70001-70003: -0.380, -2.022, -5.697 mV both times; `signoff sim ... offset --corner tt --samples 3 --seed 7`, twice) |
 
 ## Second review (issue 4)
