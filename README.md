@@ -50,40 +50,46 @@ Supplies: VARY 1.08 to 1.32 V (array, equalize and logic), VPP 3.0 to 3.6 V (wor
 
 ## Results
 
-Every figure below is from the stage-2 sign-off run: `bash .ci/run` on a clean clone of commit
-48f4e24 with an empty HOME, 2026-12-24, which runs `signoff run` on signoff/column.toml and
-signoff/gelram.toml (recorded with every corner in doc/runs/2026-12-24-stage2-signoff.md). The
-folded column is drawn (layout/column.py), DRC-clean, LVS-matched and extracted (Magic, C only);
-every bench simulates the extracted column, with the periphery (ctrl, row decoder, wordline drivers,
-far-end detector, SAN/SAP drivers, io, the sequencer's kit cells) from its schematic, so signoff
-labels the rows "met on the schematic". Worst is over the corners tt, slow, fast, sf and fs unless
-named.
+The datasheet is doc/datasheet.md. Every figure below is from the stage-3 sign-off run: `bash .ci/run`
+on a clean clone of commit 883ca34 with an empty HOME, 2026-12-24, which runs `signoff run` on
+signoff/column.toml and signoff/gelram.toml (recorded with every corner in
+doc/runs/2026-12-24-stage3-signoff.md). The folded column is drawn (layout/column.py), DRC-clean,
+LVS-matched and extracted (Magic, C only); every bank bench simulates the extracted column, with the
+periphery (ctrl, row decoder, wordline drivers, far-end detector, SAN/SAP drivers, io, the
+sequencer's kit cells) from its schematic, so signoff labels those rows "met on the schematic".
+Worst is over the corners tt, slow, fast, sf and fs unless named.
 
-| # | specification row | limit | worst | where | status |
-|---|---|---|---|---|---|
-| 1 | checkerboard and inverse on two true and two anti rows, read wrong | 0 of 128 bits | 0 of 128 | every corner | met (extracted column) |
-| 1 | only one row open / wordline falls first / all 16 columns restored | 1 / >= 0 ns / 16 | 1 / 4.05 ns / 16 | every corner | met (extracted column) |
-| 2 | charge-sharing signal, full or empty cell, at the circuit's own SEN, whole bank | >= 120 mV | 172.9 mV | sf (tt: 219.0) | met (extracted column) |
-| 2 | the same, the drawn column alone with its timing periphery (signoff/column.toml) | >= 120 mV | 139.8 mV | sf (tt: 192.2) | met (extracted column) |
-| 3 | sense-amplifier offset sigma, 50 fixed-seed samples | <= 8 mV | 4.75 mV | tt | met (schematic) |
-| 4 | wordline rise to a 90% bitline split | <= 12 ns | 9.62 ns | fs (slow: 8.12) | met (extracted column) |
-| 5 | energy per activate-precharge cycle, VARY + VPP | <= 4 pJ | 4.19 pJ | tt | **missed, pending** (VARY 2.77 of it the sequencer 1.10, VPP 1.43; three revision-2 attempts, doc/failures.md) |
-| 6 | standby current with refresh every 8 ms, VARY + VPP | <= 400 nA | 37.2 nA | tt | met (the row is at tt; other corners below) |
-| 7 | retention, worst cell, 4-sigma offset plus noise | >= 16 ms | not built | fast, 1.08 V, 85 C | pending: model (stage 3); hand estimate from the leakage table 43.9 ms |
-| - | sequencer bench, reset test, OpenROAD flow | | not built | | pending (stage 3) |
+| # | specification row | limit | worst | where | source | status |
+|---|---|---|---|---|---|---|
+| 1 | checkerboard and inverse on two true and two anti rows, read wrong | 0 of 128 bits | 0 of 128 | every corner | extracted column | met |
+| 1 | only one row open / wordline falls first / all 16 columns restored | 1 / >= 0 ns / 16 | 1 / 4.05 ns / 16 | every corner | extracted column | met |
+| 2 | charge-sharing signal, smaller polarity, at the circuit's own SEN, whole bank | >= 120 mV | 172.9 mV | sf (tt: 219.0) | extracted column | met |
+| 2 | the same, the drawn column alone with its timing periphery (signoff/column.toml) | >= 120 mV | 139.8 mV | sf (tt: 192.1) | extracted column | met |
+| 3 | sense-amplifier offset sigma, 50 fixed-seed samples | <= 8 mV | 4.75 mV | tt | schematic (the model's Pelgrom figure: 4.61 mV) | met |
+| 4 | wordline rise to a 90% bitline split | <= 12 ns | 9.62 ns | fs (slow: 8.12) | extracted column | met |
+| 5 | energy per activate-precharge cycle, VARY + VPP | <= 4 pJ | 4.21 pJ | tt | extracted column, synthesized sequencer | **missed, pending** (VARY 2.79, of it the sequencer 1.12; VPP 1.43; three revision-2 attempts, doc/failures.md) |
+| 6 | standby current with refresh every 8 ms, VARY + VPP | <= 400 nA | 37.2 nA | tt | extracted column, synthesized sequencer | met (the row is at tt; other corners below) |
+| 7 | retention, worst cell, 4-sigma offset plus noise, bit line at the worst rail | >= 16 ms | 86.1 ms | fast, VARY 1.08 V, 85 C | model, leakage of the drawn cell | met |
+| S | stretch: the same retention | >= 32 ms | 86.1 ms | as row 7 | model | met |
+| - | the model's signal against the extracted column's | <= 10% | 7.1% | sf (3.5% at fast) | model and extracted column | met |
+| - | the sequencer's self-checking bench (24478 commands, RTL and synthesized netlist) | 0 failures | 0 | once | RTL and gates (Icarus) | met |
+| - | the sequencer's reset test: outputs unknown after reset | 0 | 0 | once | RTL and gates (Icarus) | met |
+| - | the sequencer through the stock OpenROAD flow: violations / slack slow / slack fast, 5% derate | 0 / >= 0 / >= 0 ns | 0 / 0.165 / 0.096 ns | 50 MHz | flow | met |
+| - | planted faults caught | 4 of 4 | 4 of 4 | | row decoder, layout, cell access device, sequencer | met |
 
-Drawn column: 14.88 x 74.14 um, 1103.2 um2 (signoff's area figure); the 16 columns are 17651 um2,
-and the bank with its periphery is estimated at about 0.021 mm2 (the periphery, not drawn yet, taken
-as a fifth of the array). The project's own rows (design review cases, history, power-up, VARY 1.32 V
+Drawn column: 14.88 x 74.14 um, 1103.2 um2 (signoff's area figure); the 16 columns are 17651 um2.
+The sequencer placed and routed by the stock flow: 196 cells, 3475 um2 of cells on a 15108 um2 die.
+The bank with its periphery is estimated at about 0.021 mm2 (the periphery, not drawn, taken as a
+fifth of the array). The project's own rows (design review cases, history, power-up, VARY 1.32 V
 with VPP 3.0 V) are all met at every corner; doc/review.md says where each review finding is shown.
 
-Standby (bench standby, `signoff sim signoff/gelram.toml standby --corner C`, commit c530768,
-2026-12-24; the specification's row is at tt only):
+Standby (bench standby, `signoff sim signoff/gelram.toml standby --corner tt,slow,fast,sf,fs` on the
+tree committed as 8bfb1c8, 2026-12-24; the specification's row is at tt only):
 
 | corner | tt, 27 C | slow, -40 C | fast, 85 C | sf, -40 C | fs, 85 C |
 |---|---|---|---|---|---|
-| standby with refresh (nA) | 37.2 | 7.9 | **1527** | 13.5 | 208.8 |
-| idle: sequencer / bank VARY / VPP (nA) | 18.7 / 10.9 / 0.04 | 0.96 / 0.56 / 0.02 | 988 / 526 / 2.6 | 4.6 / 2.1 / 0.04 | 118.9 / 82.4 / 0.61 |
+| standby with refresh (nA) | 37.2 | 7.9 | **1525** | 13.5 | 209.0 |
+| idle: sequencer / bank VARY / VPP (nA) | 18.7 / 10.9 / 0.04 | 0.96 / 0.56 / 0.02 | 986 / 526 / 2.6 | 4.6 / 2.1 / 0.04 | 119.1 / 82.4 / 0.61 |
 
 At fast (ff, 1.32 V, 85 C) the thin-oxide logic's leakage, two thirds of it the sequencer's kit
 cells, puts standby at 1.5 uA, well above the 400 nA stated at typical.
@@ -95,12 +101,19 @@ cells, puts standby at 1.5 uA, well above the 400 nA stated at typical.
     make test    # what CI runs (.ci/run): builds everything, prints signoff/pending, and runs
                  # `signoff run` whole on every configuration in signoff/
 
-`bash .ci/run` on a clean clone of commit 48f4e24, with an empty HOME, took 28 min 57 s (1737 s
-in .ci/run) on 8 cores, 2026-12-24, nothing else running: signoff/column.toml ends in SIGNOFF PASS
-and signoff/gelram.toml in SIGNOFF OPEN (32 of 40 spec items; the 8 that fail are the rows on
+`bash .ci/run` on a clean clone of commit 883ca34, with an empty HOME, took 29 min 12 s (1752 s in
+.ci/run) on 8 cores, 2026-12-24, nothing else running: signoff/column.toml ends in SIGNOFF PASS and
+signoff/gelram.toml in SIGNOFF OPEN (41 of 42 spec items; the one that fails, energy, is on
 signoff/pending). The two configurations run side by side; the bank's longest benches are powerup
-(ten runs, about 7 minutes each on one core), pattern (about 13 minutes a corner) and history.
-`make plots` (the waveform picture) also needs matplotlib; `make layout` needs gdstk and KLayout.
+(ten runs, about 7 minutes each on one core), pattern (about 12 minutes a corner) and history.
+`make plots` and `make plots-model` (the datasheet's curves) also need matplotlib; `make layout`
+needs gdstk and KLayout; `make flow` runs the sequencer through the stock flow by hand.
+
+Release runs (`signoff run signoff/NAME.toml --release`, in the same clean clone of commit 883ca34
+right after the CI run, 2026-12-25, 8 cores): **signoff/column.toml: SIGNOFF PASS** (6 passed);
+**signoff/gelram.toml: SIGNOFF FAIL** (spec 41 of 42 items, faults 3 of 3): at a release nothing may
+stay open, and energy (4.21 pJ against 4 pJ) is open on signoff/pending; only the specification's
+owner can mark a row out of reach. The bank is therefore not signed off.
 
 ## Power-up, layout and waveforms
 
@@ -136,9 +149,10 @@ pending list, signoff/pending, which CI prints: figures not yet met, with their 
 parts of the specification not built yet.
 
 Also needed: ngspice 45 with the XSPICE d_cosim code model and its Icarus library, Icarus Verilog,
-Yosys (with read_slang), KLayout with its Python module (the kit's PCells and DRC), Magic and Netgen
-(extraction and LVS, run by signoff), Python 3 with numpy and gdstk, and the IHP SG13G2 kit under
-$PDK_ROOT.
+Yosys (with read_slang), OpenROAD with the OpenROAD-flow-scripts and their ihp-sg13g2 platform in
+$FLOW_HOME (the sequencer's flow bench), KLayout with its Python module (the kit's PCells and DRC),
+Magic and Netgen (extraction and LVS, run by signoff), Python 3 with numpy and gdstk (matplotlib for
+the plots only), and the IHP SG13G2 kit under $PDK_ROOT.
 
 ## Layout of the project
 

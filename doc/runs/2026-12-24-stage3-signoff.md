@@ -9,6 +9,11 @@ match, extraction, column_signal at all five corners, the layout fault caught; s
 4 pJ, the row gelram:spec:energy of signoff/pending; faults 3 of 3 caught: the row decoder's
 (decode), the sequencer's (seq_bench), the cell's thin-oxide access device (retention)).
 
+Release runs, in the same clone right after it (`signoff run signoff/column.toml --release -j 3`,
+then `signoff run signoff/gelram.toml --release -j 8`, each with its own --out, 2026-12-25, 30 min
+44 s together): column SIGNOFF PASS (6 passed); gelram SIGNOFF FAIL (spec 41 of 42 items, the same
+figures, energy 4.213 pJ failing as at release nothing may be open; faults 3 of 3).
+
 Every bank bench simulates the drawn and extracted column (Magic, C only) with the periphery from
 its schematic, so signoff labels those rows "met on the schematic"; the model, the sequencer's
 benches and the flow are command benches, whose figures signoff takes as printed. The table below
