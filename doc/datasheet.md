@@ -7,7 +7,8 @@ Every figure names its source: **extracted** (the drawn column, Magic extraction
 only, in the bank with its periphery from the schematic), **schematic**, **model** (model/gelram.py,
 its parameters from block simulations at the same corner), **flow** (the sequencer through the
 kit's stock OpenROAD flow), or **RTL/gates** (Icarus). Unless a line says otherwise, figures come
-from the stage-3 sign-off run: `bash .ci/run` on a clean clone of commit 883ca34, HOME empty, 8 cores, 2026-12-24 (doc/runs/2026-12-24-stage3-signoff.md, every corner).
+from the stage-3 sign-off run: `bash .ci/run` on a clean clone of commit 883ca34, HOME empty,
+8 cores, 2026-12-24 (doc/runs/2026-12-24-stage3-signoff.md, every corner).
 
 ## What it is
 
@@ -31,12 +32,13 @@ stands 15 V). The plate sets the pitch: a true and an anti cell sit side by side
 which halves the bit line against one cell a row.
 
 **Access device: long-channel sg13_hv NMOS, wordline at VPP.** A thin-oxide access device leaks too
-much to hold a charge for milliseconds at 85 C (the planted fault tests/faults/cell_access_lv.patch,
-the same W 0.3 L 3 um device drawn in thin oxide, holds 2.1 us at fast, VARY 1.08 V, 85 C, against 86 ms for the thick-oxide device (the fault run of the same sign-off run) in the model). The thick-oxide
-sg13_hv NMOS at W 0.3 um, L 3 um leaks 0.47 pA (bit line at 0 V, storage node at VARY 1.08 V; model, leakage from the drawn cell) at +3 sigma of threshold at 85 C (fast corner) and
-holds the cell for 86 ms at fast, VARY 1.08 V, 85 C against 4-sigma offset plus noise; to pass a full VARY into the cell its gate must swing well above VARY, so
-the wordline swings 0 to VPP (3.0 to 3.6 V) from a level-shifting driver, and the off wordline sits
-at 0 V.
+much to hold a charge for milliseconds at 85 C: the planted fault tests/faults/cell_access_lv.patch
+draws the same W 0.3 L 3 um device in thin oxide, and the model gives it 2.1 us of retention at
+fast, VARY 1.08 V, 85 C (the fault run of the same sign-off run). The thick-oxide sg13_hv NMOS at
+W 0.3 um, L 3 um leaks 0.47 pA at +3 sigma of threshold there (bit line at 0 V, storage node at
+VARY; model, leakage of the drawn cell) and holds the cell for 86 ms against 4-sigma offset plus
+noise. To pass a full VARY into the cell its gate must swing well above VARY, so the wordline swings
+0 to VPP (3.0 to 3.6 V) from a level-shifting driver, and the off wordline sits at 0 V.
 
 ## Pins
 
@@ -90,7 +92,7 @@ Limits are the specification's where it has one. Corners: tt (27 C, VARY 1.20 V,
 | checkerboard and inverse, 128 bits through two true and two anti rows, read wrong | 0 | 0 at every corner | 0 | extracted |
 | charge-sharing signal, smaller polarity, at ctrl's own SEN, whole bank | 219.0 mV | 172.9 mV, sf | >= 120 mV | extracted |
 | the same, the drawn column alone (after an opposite-polarity activate) | 192.1 mV | 139.8 mV, sf | >= 120 mV | extracted |
-| the same, model against the column beside it | 183.4 / 197.4 mV | error 7.1%, sf | <= 10% | model / extracted |
+| the same, the model against its own deck's extracted columns (model/share.sp, one activate) | 183.4 / 197.4 mV | error 7.1%, sf | <= 10% | model / extracted |
 | signal after an opposite-polarity activate at the shortest tRP (history) | 186.3 mV | 132.4 mV, sf | (project row) >= 120 mV | extracted |
 | sense-amplifier offset sigma, untrimmed, 50 fixed-seed samples | 4.75 mV | | <= 8 mV | schematic with mismatch |
 | the same, Pelgrom from the kit's mismatch parameters at the latch's metastable point | 4.61 mV | 4.63 mV, fs | | model |
@@ -143,7 +145,8 @@ VARY first, VPP draws at most 0.2 uA, and no wordline passes 0.14 V (the stage-3
 ## Area
 
 Drawn column 14.88 x 74.14 um (1103 um2, signoff's figure); 16 columns 17651 um2. Sequencer, placed
-and routed by the stock flow: 196 cells, 3475 um2 of cells on a 15108 um2 die at 30% utilization (flow, the stage-3 sign-off run). The periphery (row decoder, wordline drivers, ctrl, sense
+and routed by the stock flow: 196 cells, 3475 um2 of cells on a 15108 um2 die, placed at 30% core utilization (flow, the stage-3
+sign-off run). The periphery (row decoder, wordline drivers, ctrl, sense
 drivers, io) is not drawn; the bank is estimated at about 0.021 mm2 with it taken as a fifth of the
 array.
 
@@ -151,7 +154,8 @@ array.
 
 ![one activate and precharge at typical](activate_tt.png)
 
-One activate and precharge of row 0 at tt, 27 C (`make plots`, bench waves, extracted column).
+One activate and precharge of row 0 at tt, 27 C (`make plots`: bench waves, extracted column, commit
+c530768, 2026-12-24; the bank's analog circuits are unchanged since).
 
 ![signal over corners](signal_corners.png)
 
@@ -176,7 +180,8 @@ as a 0 and the restore writes it back to 0 V, full on the wrong side (model; sam
 ![the drawn column](column_layout.png)
 ![the sequencer, placed and routed](seq_layout.png)
 
-The drawn folded column (`make layout`) and the sequencer through the stock flow (`make flow`).
+The drawn folded column (`make layout`) and the sequencer through the stock flow (`make flow` on
+commit 3cc361c, before the IDLE gate of stage 3; 208 cells then, 196 in the sign-off run).
 
 ## Not met, plainly
 
