@@ -9,7 +9,12 @@ match, extraction, column_signal at all five corners, the layout fault caught; s
 4 pJ, the row gelram:spec:energy of signoff/pending; faults 3 of 3 caught: the row decoder's
 (decode), the sequencer's (seq_bench), the cell's thin-oxide access device (retention)).
 
-Release runs, in the same clone right after it (`signoff run signoff/column.toml --release -j 3`,
+The same command on a clean clone of commit be29774 (the tree after this stage's last code changes:
+the sequencer benches' shared DUT hookup, the model's deck text written once), 2026-12-25: exit 0,
+"CI: finished in 1746 s" (29 min 6 s), the same verdicts, and every row's value in values.csv of
+both configurations equal to this run's.
+
+Release runs, in the clone of 883ca34 right after its CI run (`signoff run signoff/column.toml --release -j 3`,
 then `signoff run signoff/gelram.toml --release -j 8`, each with its own --out, 2026-12-25, 30 min
 44 s together): column SIGNOFF PASS (6 passed); gelram SIGNOFF FAIL (spec 41 of 42 items, the same
 figures, energy 4.213 pJ failing as at release nothing may be open; faults 3 of 3).
