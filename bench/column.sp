@@ -46,16 +46,9 @@ XWD1 sel1 wl1 vary vpp 0 gelram_wldrv
 * the wordlines' far-end detector on its line (the bank's 25 fF estimate of WLUP_N's wire)
 XDET wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlup_n 0 gelram_wldet
 CWU wlup_n 0 25f
-* the other 15 columns, schematic leaves with this column's extracted bit-line wire: a cell on WL0
-* (bit line) and on WL1 (complement), the equalizer and the latch; and their wordline and EQ wire
-.subckt othercol wl0 wl1 eql vbleq san sap
-XA bl wl0 0 gelram_cell
-XB blb wl1 0 gelram_cell
-XE bl blb eql vbleq 0 gelram_eq
-XS bl blb san sap 0 gelram_sa
-CB bl 0 11.6f
-CBB blb 0 11.4f
-.ends othercol
+* the other 15 columns (bench/othercol.sp: schematic leaves with this column's extracted bit-line
+* wire); and their wordline and EQ wire
+.include bench/othercol.sp
 XO1 wl0 wl1 eql vbleq san sap othercol
 XO2 wl0 wl1 eql vbleq san sap othercol
 XO3 wl0 wl1 eql vbleq san sap othercol

@@ -74,7 +74,8 @@ KT = K_B * (TEMP + 273.15)
 
 def ngspice(name, body):
     """Run one deck (header, netlist, body) in the run folder; return its 'MODEL key value' lines
-    and the path of any data it wrote. A non-zero exit, an error line or a failed measure fails."""
+    as a dict (a deck's data files stay in the run folder). A non-zero exit, an error line or a
+    failed measure fails."""
     deck = os.path.join(RUN, name + ".sp")
     with open(deck, "w") as f:
         f.write("* model/gelram.py: %s\n.include %s\n.include %s\n%s\n.end\n" % (name, HEADER, NETLIST, body))
@@ -117,16 +118,13 @@ def read_netlist():
            and "BL" in (l[1].upper(), l[3].upper())]
     if len(acc) != 1:
         fail("netlist: not one device gated by WL0 on BL (%d)" % len(acc))
-    sn = acc[0][3] if acc[0][1].upper() == "BL" else acc[0][1]
-    dev = acc
+    d = acc[0]
+    sn = d[3] if d[1].upper() == "BL" else d[1]
     cap = [l for l in lines if l[0].upper().startswith("X") and "cap_cmim" in l and sn in l[1:3]]
     if len(cap) != 1:
         fail("netlist: row 0's storage node %s has %d cap_cmim" % (sn, len(cap)))
-    d = dev[0]
     params = " ".join(t for t in d if "=" in t)
     model = [t for t in d[5:] if "=" not in t]                  # the device as drawn (sg13_hv_nmos)
-    if d[2].upper() != "WL0" or "BL" not in (d[1].upper(), d[3].upper()):
-        fail("netlist: row 0's access device is not WL0-gated on BL: " + " ".join(d))
     capp = " ".join(t for t in cap[0] if "=" in t)
 
     def pval(tokens, key):
@@ -253,7 +251,7 @@ def share(q_bl, q_blb):
     return d[0] - d[1]
 
 
-G = share(CS, 0.0)
+G = share(CS, 0.0)                                            # split per volt of cell data
 # how far BL and BLB follow a move of SAN and of SAP through capacitance alone (the latch's gate,
 # overlap and junction capacitance; its conduction is in the tables below): with SAN (SAP) driven
 # and the pair open, Z (Y_pair,S) = -v, so C_pair,S = Im(Y)/w and the pair moves -C^-1 C_pair,S
@@ -261,7 +259,7 @@ TSA = np.zeros((2, 2))
 for j, nm in enumerate(("tn", "tp")):
     vv = np.array([cm[nm + "_blr"] + 1j * cm[nm + "_bli"], cm[nm + "_blbr"] + 1j * cm[nm + "_blbi"]])
     y_s = -np.linalg.solve(Z, vv)
-    TSA[:, j] = -np.linalg.solve(CMAT, np.imag(y_s) / (2 * np.pi * F))                                            # split per volt of cell data
+    TSA[:, j] = -np.linalg.solve(CMAT, np.imag(y_s) / (2 * np.pi * F))
 
 # ---- 3. the wordline's kick, and the step its fall leaves ------------------------------------
 tr = TR / 0.8                                                 # a linear ramp with the same 10-90%
@@ -378,6 +376,16 @@ T_ON = sh["t_w10"] + sh["t_rise"] / 2
 T_WAIT = sh["t_sen"] - T_ON
 CPAIR = CMAT - np.array([[CS, 0], [0, 0]])                      # the pair without the cell
 CPINV = np.linalg.inv(CPAIR)
+# the wait for SEN in 10 ps steps, the same for every cell level: at each step's middle SAN and
+# SAP less the tables' sources (DN, DP), and the pair's capacitive move with SAN/SAP's over the
+# step (CPL)
+N_WAIT = max(1, int(T_WAIT / 10e-12))
+DT = T_WAIT / N_WAIT
+T_MID = T_ON + (np.arange(N_WAIT) + 0.5) * DT
+DN = np.interp(T_MID, SP[:, 0], SP[:, 1]) - sh["san"]
+DP = np.interp(T_MID, SP[:, 0], SP[:, 2]) - sh["sap"]
+SA = np.column_stack([np.interp(np.concatenate(([T_ON], T_MID + DT / 2)), SP[:, 0], SP[:, c]) for c in (1, 2)])
+CPL = (np.diff(SA, axis=0)) @ TSA.T
 
 
 def split(vcell, which):
@@ -391,21 +399,12 @@ def split(vcell, which):
     NMOS's body effect over that move is left out)."""
     d = CPINV @ np.array([Q_KICK + NL["cw_bl_wl"] * dVW, NL["cw_blb_wl"] * dVW])
     bl, blb, sn = V0[which] + R0[which] / 2 + d[0], V0[which] - R0[which] / 2 + d[1], vcell
-    n = max(1, int(T_WAIT / 10e-12))
-    dt = T_WAIT / n
-    sa = np.array([np.interp(T_ON, SP[:, 0], SP[:, 1]), np.interp(T_ON, SP[:, 0], SP[:, 2])])
-    for k in range(n):
-        t = T_ON + (k + 0.5) * dt
-        dn = np.interp(t, SP[:, 0], SP[:, 1]) - sh["san"]
-        dp = np.interp(t, SP[:, 0], SP[:, 2]) - sh["sap"]
-        sa1 = np.array([np.interp(t + dt / 2, SP[:, 0], SP[:, 1]), np.interp(t + dt / 2, SP[:, 0], SP[:, 2])])
-        cpl = TSA @ (sa1 - sa)
-        sa = sa1
+    for dn, dp, cpl in zip(DN, DP, CPL):
         i_a = lat(I_ACC, sn, bl)
         i_bl = lat(I_LN, blb - dn, bl - dn) + lat(I_LP, blb - dp, bl - dp)    # MN1, MP1: drain BL
         i_blb = lat(I_LN, bl - dn, blb - dn) + lat(I_LP, bl - dp, blb - dp)   # MN2, MP2: drain BLB
-        sn -= i_a * dt / CS
-        dv = CPINV @ np.array([i_a - i_bl, -i_blb]) * dt
+        sn -= i_a * DT / CS
+        dv = CPINV @ np.array([i_a - i_bl, -i_blb]) * DT
         bl, blb = bl + dv[0] + cpl[0], blb + dv[1] + cpl[1]
     # the kick was taken at the precharge level; the channel under the gate holds more charge the
     # lower the level the cell and its bit line end at
@@ -436,7 +435,6 @@ EDN dn 0 m 0 1
 EG g0 0 m 0 1
 VD g g0 0
 XN2 dn g 0 0 sg13_lv_nmos {NL['n']}
-VN dn dn1 0
 XP2 dp g vary vary sg13_lv_pmos {NL['p']}
 EDP dp 0 m 0 1
 * the other half as an amplifier for .noise: input at the metastable point, output on C_bl
@@ -575,16 +573,17 @@ with open(os.path.join(RUN, "retention_temp.csv"), "w") as f:
         f.write("%g,%.4g,%.4g,%.4g\n" % (t, min(r1, r0) * 1e3, r1 * 1e3, r0 * 1e3))
 # 256 cells (16 columns x 16 rows) with their own threshold and the column's offset, fixed seed:
 # a cell is lost at a refresh interval longer than the shorter of its stored 1's and 0's times
+LOG_OUT, LOG_IN = (np.log(np.maximum(I, 1e-30)) for I in (I_OUT, I_IN))   # log-interpolated in shift
 rng = np.random.default_rng(1)
 dvt = rng.normal(0, 1, 256)                                     # threshold shift, in sigma
 os_col = rng.normal(0, SIG_OS, 16)                              # each column's latch offset, V
 ret_cell = []
 for c in range(256):
     s = np.clip(dvt[c], -4, 4)
-    li = lambda I: np.exp(np.array([np.interp(s, shifts, np.log(np.maximum(I[:, j], 1e-30))) for j in range(NV)]))
+    li = lambda L: np.exp(np.array([np.interp(s, shifts, L[:, j]) for j in range(NV)]))
     o = os_col[c % 16]
-    t1 = t_decay(li(I_OUT), START1, thr1(max(o, 0) + 4 * SIG_N), False)
-    t0 = t_decay(li(I_IN), START0, thr0(max(-o, 0) + 4 * SIG_N), True)
+    t1 = t_decay(li(LOG_OUT), START1, thr1(max(o, 0) + 4 * SIG_N), False)
+    t0 = t_decay(li(LOG_IN), START0, thr0(max(-o, 0) + 4 * SIG_N), True)
     ret_cell.append(min(t1, t0))
 ret_cell = np.array(ret_cell)
 with open(os.path.join(RUN, "bits_lost.csv"), "w") as f:

@@ -32,16 +32,8 @@ XWD0 sel0 wl0 vary vpp 0 gelram_wldrv
 XWD1 sel1 wl1 vary vpp 0 gelram_wldrv
 XDET wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlup_n 0 gelram_wldet
 CWU wlup_n 0 25f
-* the other 14 columns: a cell on WL0 and on WL1, the equalizer and the latch, with the drawn bit
-* line's wire (11.6 / 11.4 fF, extraction of 2026-12-24, as bench/column.sp)
-.subckt othercol wl0 wl1 eql vbleq san sap
-XA bl wl0 0 gelram_cell
-XB blb wl1 0 gelram_cell
-XE bl blb eql vbleq 0 gelram_eq
-XS bl blb san sap 0 gelram_sa
-CB bl 0 11.6f
-CBB blb 0 11.4f
-.ends othercol
+* the other 14 columns (bench/othercol.sp, as in bench/column.sp)
+.include bench/othercol.sp
 XO2 wl0 wl1 eql vbleq san sap othercol
 XO3 wl0 wl1 eql vbleq san sap othercol
 XO4 wl0 wl1 eql vbleq san sap othercol
