@@ -12,7 +12,11 @@ match, extraction, column_signal at all five corners, the layout fault caught; s
 The same command on a clean clone of commit be29774 (the tree after this stage's last code changes:
 the sequencer benches' shared DUT hookup, the model's deck text written once), 2026-12-25: exit 0,
 "CI: finished in 1746 s" (29 min 6 s), the same verdicts, and every row's value in values.csv of
-both configurations equal to this run's.
+both configurations equal to this run's. Once more on a clean clone of ac5231f (the review of the
+change: the model's SAN/SAP schedule and log tables computed once, bench/othercol.sp shared by the
+column bench and the model's deck), 2026-12-25: exit 0, "CI: finished in 1824 s" (30 min 24 s),
+the same verdicts and every value equal; pattern, powerup and history, unchanged, took 3930, 4767
+and 2274 CPU-seconds against 3793, 4483 and 2141 in the be29774 run.
 
 Release runs, in the clone of 883ca34 right after its CI run (`signoff run signoff/column.toml --release -j 3`,
 then `signoff run signoff/gelram.toml --release -j 8`, each with its own --out, 2026-12-25, 30 min
