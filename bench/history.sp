@@ -8,10 +8,15 @@
 * does. Each row: ACT at edge E, RD at E + 2 (word i mod 4), PRE at E + 4, the next ACT at E + 6
 * (tRP = 2 cycles, the shortest the sequencer accepts). CLK 50 MHz, rising at 10 ns + k x 20 ns;
 * inputs change on falling edges. Activates i = 0..4 (rows 0, 5, 10, 15, 0) at edges E = 5 + 6i.
-* Prints eq_residual_mv (largest |BL - BLB| of any column as EQ starts to fall, activates 2 to 5,
-* each after one of the opposite polarity), signal_hist_mv (the smallest signal of the right sign
-* at the instant ctrl's SEN crosses VARY/2, activates 2 to 5), bits_read and bits_wrong (DOUT of
-* the 5 reads against 0000). Five activates, not eight: eight took 13 minutes at tt.
+* Each activate k (2 to 5, each after one of the opposite polarity) is timed from its own ROWEN
+* rise (the sequencer's output, v(rowen)): EQ's fall to 90% of VARY and SEN's rise through VARY/2
+* are searched after that edge, never counted from the start of the run (design review F5). Prints,
+* for each k, eq_residual_mv_aK (largest |BL - BLB| of any column as EQ starts to fall) and
+* signal_hist_mv_aK (the smallest signal of the right sign at the instant ctrl's SEN crosses
+* VARY/2); eq_residual_mv and signal_hist_mv, the worst of the four; bits_read and bits_wrong
+* (DOUT of the 5 reads against 0000). A measure that fails stops the run with exit code 1 (ngspice
+* keeps a failed measure's old value: sentinels catch it). Five activates, not eight: eight took
+* 13 minutes at tt.
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
 .include build/logic/gelram_seq.sp
@@ -66,7 +71,7 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 * powerup, VPP first, at 16.98 us, node acc_rw); trap ran both and gave the same figures as gear had
 * before the fix (history sf: signal_hist 132.44 against 132.46 mV; scratch runs, 2026-12-24)
 .options method=trap reltol=1e-4 klu rshunt=1e12
-.save v(vary) v(xb.eql) v(xb.sen) v(dout0) v(dout1) v(dout2) v(dout3)
+.save v(vary) v(rowen) v(xb.eql) v(xb.sen) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xb.bl0) v(xb.blb0) v(xb.bl1) v(xb.blb1) v(xb.bl2) v(xb.blb2) v(xb.bl3) v(xb.blb3)
 + v(xb.bl4) v(xb.blb4) v(xb.bl5) v(xb.blb5) v(xb.bl6) v(xb.blb6) v(xb.bl7) v(xb.blb7)
 + v(xb.bl8) v(xb.blb8) v(xb.bl9) v(xb.blb9) v(xb.bl10) v(xb.blb10) v(xb.bl11) v(xb.blb11)
@@ -82,22 +87,70 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let dsp$c = v(xb.bl$c) - v(xb.blb$c)
 end
 * activate k (1..5) reads row 0, 5, 10, 15, 0: true rows (k odd) leave BL low, so the signal
-* of the right sign is BLB - BL there and BL - BLB on the anti rows
+* of the right sign is BLB - BL there and BL - BLB on the anti rows. ACT k is taken at edge
+* 6k - 1, at 120k - 10 ns: its ROWEN rise must lie within 10 ns after that edge, or the run is not
+* the one described. A failed measure leaves its sentinel (-1e30) and stops the run.
 let eq_residual_mv = 0
 let signal_hist_mv = 1000
 foreach k 2 3 4 5
-  meas tran t_e9 when v(xb.eql)=$&ve9 fall=$k
-  meas tran t_sen when v(xb.sen)=$&vh rise=$k
+  let t_edge = (120*$k - 10)*1e-9
+  let t_row = -1e30
+  meas tran t_row when v(rowen)=$&vh rise=1 td=$&t_edge
+  if t_row < -1e29
+    echo "history: ROWEN of activate $k not found"
+    quit 1
+  end
+  if t_row > t_edge + 10e-9
+    echo "history: ROWEN of activate $k late"
+    quit 1
+  end
+  let t_e9 = -1e30
+  let t_sen = -1e30
+  meas tran t_e9 when v(xb.eql)=$&ve9 fall=1 td=$&t_row
+  meas tran t_sen when v(xb.sen)=$&vh rise=1 td=$&t_row
+  if t_e9 < -1e29
+    echo "history: EQ's fall after ROWEN of activate $k not found"
+    quit 1
+  end
+  if t_sen < -1e29
+    echo "history: SEN's rise after ROWEN of activate $k not found"
+    quit 1
+  end
+* both within the activate: before its PRE's edge 4 cycles later
+  if t_sen > t_edge + 80e-9
+    echo "history: SEN of activate $k after its PRE"
+    quit 1
+  end
   let sgn = 1 - 2*($k - 2*floor($k/2))
+  let res_k = 0
+  let sig_k = 1000
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let r = -1e30
+    let s = -1e30
     meas tran r find dsp$c at=$&t_e9
-    if abs(r) * 1000 > eq_residual_mv
-      let eq_residual_mv = abs(r) * 1000
-    end
     meas tran s find dsp$c at=$&t_sen
-    if sgn * s * 1000 < signal_hist_mv
-      let signal_hist_mv = sgn * s * 1000
+    if r < -1e29
+      echo "history: split of column $c at EQ's fall of activate $k not found"
+      quit 1
     end
+    if s < -1e29
+      echo "history: split of column $c at SEN of activate $k not found"
+      quit 1
+    end
+    if abs(r) * 1000 > res_k
+      let res_k = abs(r) * 1000
+    end
+    if sgn * s * 1000 < sig_k
+      let sig_k = sgn * s * 1000
+    end
+  end
+  echo "eq_residual_mv_a$k = $&res_k"
+  echo "signal_hist_mv_a$k = $&sig_k"
+  if res_k > eq_residual_mv
+    let eq_residual_mv = res_k
+  end
+  if sig_k < signal_hist_mv
+    let signal_hist_mv = sig_k
   end
 end
 * DOUT after each read's end edge (E + 3), on the falling edge after it: 20 E + 85 ns
@@ -105,7 +158,12 @@ let bits_read = 0
 let bits_wrong = 0
 foreach t 185n 305n 425n 545n 665n
   foreach b 0 1 2 3
+    let q = -1e30
     meas tran q find v(dout$b) at=$t
+    if q < -1e29
+      echo "history: DOUT$b at $t not found"
+      quit 1
+    end
     let bits_read = bits_read + 1
     if q > vh
       let bits_wrong = bits_wrong + 1
