@@ -4,7 +4,7 @@
 * on each of the two wordlines used, and the wordlines' far-end detector (gelram_wldet) that fires SEN
 * (revision 2; design review S7: the drawn wordlines are Metal1, so the far end follows the near end).
 * The other 15 columns sit beside it as schematic leaves (othercol: the cells on WL0 and WL1, eq and
-* latch, with the drawn bit line's wire), so that the wordlines, EQ, SAN and SAP carry the bank's load
+* latch, with the drawn bit line's wire), so that the wordlines, EQ, EQB, SAN and SAP carry the bank's load
 * (SAN/SAP alone, the W 12 SAN-SAP equalizer's charge drops them to 0.2 V when EQ falls, and the latch
 * pulls the pair down before the wordline rises). Wire per column from the extraction (parasitics c,
 * build/extracted/gelram_column.spice, 2026-12-24): a wordline 2.32 fF (WL0..WL15 2.21 to 2.37), EQ
@@ -36,9 +36,9 @@ VCSL csl 0 0
 VLIO lio 0 {vdd}
 VLIOB liob 0 {vdd}
 * the drawn column
-XCOL bl blb wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eql vbleq san sap csl lio liob 0 gelram_column
+XCOL bl blb wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eql eqlb vbleq san sap csl lio liob 0 gelram_column
 * control, SAN/SAP drivers, row decoder (SEL0, SEL1 used), wordline drivers of rows 0 and 1
-XCTRL rowen wlup_n eql eqs wlen sen sep_n vary 0 gelram_ctrl
+XCTRL rowen wlup_n eql eqlb eqs wlen sen sep_n vary 0 gelram_ctrl
 XSAD sen sep_n eqs san sap vbleq vary 0 gelram_sadrv
 XDEC ra0 0 0 0 wlen sel0 sel1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ra0l vary 0 gelram_rowdec
 XWD0 sel0 wl0 vary vpp 0 gelram_wldrv
@@ -49,24 +49,26 @@ CWU wlup_n 0 25f
 * the other 15 columns (bench/othercol.sp: schematic leaves with this column's extracted bit-line
 * wire); and their wordline and EQ wire
 .include bench/othercol.sp
-XO1 wl0 wl1 eql vbleq san sap othercol
-XO2 wl0 wl1 eql vbleq san sap othercol
-XO3 wl0 wl1 eql vbleq san sap othercol
-XO4 wl0 wl1 eql vbleq san sap othercol
-XO5 wl0 wl1 eql vbleq san sap othercol
-XO6 wl0 wl1 eql vbleq san sap othercol
-XO7 wl0 wl1 eql vbleq san sap othercol
-XO8 wl0 wl1 eql vbleq san sap othercol
-XO9 wl0 wl1 eql vbleq san sap othercol
-XO10 wl0 wl1 eql vbleq san sap othercol
-XO11 wl0 wl1 eql vbleq san sap othercol
-XO12 wl0 wl1 eql vbleq san sap othercol
-XO13 wl0 wl1 eql vbleq san sap othercol
-XO14 wl0 wl1 eql vbleq san sap othercol
-XO15 wl0 wl1 eql vbleq san sap othercol
+XO1 wl0 wl1 eql eqlb vbleq san sap othercol
+XO2 wl0 wl1 eql eqlb vbleq san sap othercol
+XO3 wl0 wl1 eql eqlb vbleq san sap othercol
+XO4 wl0 wl1 eql eqlb vbleq san sap othercol
+XO5 wl0 wl1 eql eqlb vbleq san sap othercol
+XO6 wl0 wl1 eql eqlb vbleq san sap othercol
+XO7 wl0 wl1 eql eqlb vbleq san sap othercol
+XO8 wl0 wl1 eql eqlb vbleq san sap othercol
+XO9 wl0 wl1 eql eqlb vbleq san sap othercol
+XO10 wl0 wl1 eql eqlb vbleq san sap othercol
+XO11 wl0 wl1 eql eqlb vbleq san sap othercol
+XO12 wl0 wl1 eql eqlb vbleq san sap othercol
+XO13 wl0 wl1 eql eqlb vbleq san sap othercol
+XO14 wl0 wl1 eql eqlb vbleq san sap othercol
+XO15 wl0 wl1 eql eqlb vbleq san sap othercol
 CW0 wl0 0 34.8f
 CW1 wl1 0 34.8f
 CWE eql 0 35.4f
+* EQB's wire, 2.14 fF a column (extraction of the revision-3 column, 2026-12-25), 15 columns
+CWEB eqlb 0 32.1f
 CSAN san 0 34.2f
 CSAP sap 0 34.2f
 * known start: control latch closed (no wordline up); row 0's cell full, row 1's empty

@@ -22,6 +22,8 @@ VBLEQ vbleq 0 {vdd/2}
 * EQ: VARY while equalizing, falls in 0.3 ns (ctrl's EQ driver into the 16 columns) at 1 ns; EQS
 * falls at 2 ns, between the step and SEN, as ctrl's EQS falls midway through the sense delay
 VEQ eqd 0 PWL(0 {vdd} 1n {vdd} 1.3n 0)
+* EQB, EQ's complement (revision 3): rises as EQ falls
+VEQB eqbd 0 PWL(0 0 1n 0 1.3n {vdd})
 VEQS eqs 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 * SEN rises at 2.5 ns; SEP_N falls 0.3 ns later, as gelram_ctrl spaces them; 100 ps edges of its buffers
 VSEN sen 0 PWL(0 0 2.5n 0 2.6n {vdd})
@@ -34,14 +36,14 @@ VPW pw 0 PULSE(0 1 1.5n 50p 50p 0.45n 100n)
 BSTP 0 bl I = 0.5 * v(dv) * 45f / 0.5n * v(pw)
 BSTN blb 0 I = 0.5 * v(dv) * 45f / 0.5n * v(pw)
 * device under test: LIO/LIOB held at VARY as the io block's precharge leaves them, CSL low
-XDUT bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eqd vbleq san sap 0 vary vary 0 gelram_column
+XDUT bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eqd eqbd vbleq san sap 0 vary vary 0 gelram_column
 * the other 15 columns on the same SAN/SAP: their latches and equalizers at m=15 (ngspice cannot put m on
 * gelram_column: the kit's cap_cmim takes no m), their lines' other load as capacitors at 15x one column's
 * estimate (stage 1, kept for the load columns, which need no matching): wire 13 fF + 8 cell drains ~2.5 fF
 * + eq and switch drains ~2 fF = 18 fF to ground and 2 fF BL-BLB (the drawn column's extracted wire is
 * 11.6 fF a line); 50 fC pushed into each line (opposite signs) splits them the same way every run
 XLSA lbl lblb san sap 0 gelram_sa m=15
-XLEQ lbl lblb eqd vbleq 0 gelram_eq m=15
+XLEQ lbl lblb eqd eqbd vbleq 0 gelram_eq m=15
 CLB lbl 0 270f
 CLBB lblb 0 270f
 CLBX lbl lblb 30f

@@ -9,10 +9,11 @@
 * cell in true and anti rows alike (design review R4).
 * eq_lead_ns: over every activate, EQ (the bank's EQL, on VARY) below 10% of VARY before the wordline
 * passes 10% of VPP (case 1 of the second design review: the cells never open onto bitlines still
-* tied to VBLEQ). eq_after_sen_ns: over every precharge, EQ above 10% of VARY only after SEN is below
+* tied to VBLEQ); eqb_lead_ns: the same for EQB, EQ's complement, above 90% of VARY (revision 3,
+* design review P2). eq_after_sen_ns: over every precharge, EQ above 10% of VARY only after SEN is below
 * 10% and SEP_N above 90% of VARY (design review S6). cm_step_mv: the largest move of any pair's
 * common mode (BL + BLB)/2 from before EQ falls to the wordline's 10% (design review S2).
-* Prints bits_read, bits_wrong (host), rows_open_max, wl_lead_ns, eq_lead_ns, eq_after_sen_ns,
+* Prints bits_read, bits_wrong (host), rows_open_max, wl_lead_ns, eq_lead_ns, eqb_lead_ns, eq_after_sen_ns,
 * cm_step_mv, columns_restored_min, cells_wrong_side, hv_vgs_max (the highest wordline), and the
 * host's ref_busy_refused, refused_unexpected, done.
 .include spice/gelram_column.sp
@@ -34,7 +35,7 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 * KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
 * lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
 .options method=gear reltol=1e-3 klu rshunt=1e12
-.save v(vary) v(vpp) v(vbleq) v(wpass) v(xb.sen) v(xb.sep_n) v(xb.eql)
+.save v(vary) v(vpp) v(vbleq) v(wpass) v(xb.sen) v(xb.sep_n) v(xb.eql) v(xb.eqlb)
 + v(br0) v(br1) v(br2) v(br3) v(br4) v(br5) v(br6) v(br7) v(bw0) v(bw1) v(bw2) v(bw3) v(bw4) v(bw5)
 + v(bw6) v(bw7) v(ru0) v(ru1) v(ru2) v(ru3) v(ru4) v(ru5) v(ru6) v(ru7) v(rbr) v(done)
 + v(xb.wl0) v(xb.wl1) v(xb.wl2) v(xb.wl3) v(xb.wl4) v(xb.wl5) v(xb.wl6) v(xb.wl7) v(xb.wl8)
@@ -98,6 +99,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let wl_lead_ns = 1000
 let eq_lead_ns = 1000
+let eqb_lead_ns = 1000
 let eq_after_sen_ns = 1000
 let cm_step_mv = 0
 let columns_restored_min = 16
@@ -106,17 +108,38 @@ let vw1 = 0.1*vp
 let vs9 = 0.9*vd
 let vs1 = 0.1*vd
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+* sentinels: a failed measure keeps its old value, so one left in place stops the run
+  let t_u1 = -1e30
+  let t_ef = -1e30
+  let t_e9 = -1e30
+  let t_b9 = -1e30
   meas tran t_u1 when wlmax=$&vw1 rise=$k
   meas tran t_ef when v(xb.eql)=$&vs1 fall=$k
   meas tran t_e9 when v(xb.eql)=$&vs9 fall=$k
+  meas tran t_b9 when v(xb.eqlb)=$&vs9 rise=$k
+  if t_u1 < -1e29 | t_ef < -1e29 | t_e9 < -1e29 | t_b9 < -1e29
+    echo "pattern: a wordline, EQ or EQB edge of activate $k not found"
+    quit 1
+  end
   if (t_u1 - t_ef) * 1e9 < eq_lead_ns
     let eq_lead_ns = (t_u1 - t_ef) * 1e9
+  end
+* revision 3 (design review P2): EQB, EQ's complement, above 90% of VARY before the wordline
+* passes 10% of VPP, so the compensation devices have given EQ's charge back
+  if (t_u1 - t_b9) * 1e9 < eqb_lead_ns
+    let eqb_lead_ns = (t_u1 - t_b9) * 1e9
   end
 * common-mode step of every pair at ACT (design review S2): (BL + BLB)/2 as the wordline passes
 * 10% of VPP, against its value before EQ began to fall
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let cm0 = -1e30
+    let cm1 = -1e30
     meas tran cm0 find cmv$c at=$&t_e9
     meas tran cm1 find cmv$c at=$&t_u1
+    if cm0 < -1e29 | cm1 < -1e29
+      echo "pattern: common mode of column $c at activate $k not found"
+      quit 1
+    end
     if abs(cm1 - cm0) * 1000 > cm_step_mv
       let cm_step_mv = abs(cm1 - cm0) * 1000
     end
@@ -183,6 +206,7 @@ echo "bits_wrong = $&bits_wrong"
 echo "rows_open_max = $&rows_open_max"
 echo "wl_lead_ns = $&wl_lead_ns"
 echo "eq_lead_ns = $&eq_lead_ns"
+echo "eqb_lead_ns = $&eqb_lead_ns"
 echo "eq_after_sen_ns = $&eq_after_sen_ns"
 echo "cm_step_mv = $&cm_step_mv"
 echo "columns_restored_min = $&columns_restored_min"

@@ -8,9 +8,10 @@
 #     anti cell (right, on BLB). Access device (sg13_hv_nmos W 0.3 L 3) vertical under its plate; its gate
 #     contacted by its Metal1 wordline, which runs across over the gate (design review S7). One TopMetal1
 #     sheet (VSS) is every capacitor's top plate. A substrate tie a row on the axis, up to a Metal4 VSS spine.
-#   below, from the array down: eq (short on the axis, precharge devices outside BL/BLB), latch NMOS pair,
+#   below, from the array down: eq (short on the axis, precharge devices outside BL/BLB, compensation
+#     devices on EQB under BL/BLB below the short), latch NMOS pair,
 #     latch PMOS pair in one n-well on SAP (its own tie; no VARY well here), column switches, LIO/LIOB.
-#   layers: M1 wordlines, EQ, CSL and local wiring; M2 BL/BLB; M3 VBLEQ SAN SAP LIO LIOB buses across;
+#   layers: M1 wordlines, EQ, CSL and local wiring; M2 BL/BLB; M3 VBLEQ EQB SAN SAP LIO LIOB buses across;
 #     M4 VSS spine on the axis; M5 storage plates; TopMetal1 VSS plate.
 import datetime
 import sys
@@ -110,8 +111,8 @@ box("m2", XBL - 0.12, C0, XBL + 0.12, Y0 + 7 * PITCH + 1.85)       # BL and BLB
 
 # ---- eq: short BL-BLB on the axis, precharge to VBLEQ outside the pair, all gated by EQ on Metal1 -------
 dev("pc_eqs", XC - 0.405, E0 + 1.0, both=False)                    # W 2 from E0 + 1: its gate tab at E0 + 3
-box("m1", XBL - 0.155, E0 + 1.345, XC - 0.175, E0 + 1.655)        # short's ends to BL / BLB
-cut("v1", XBL, E0 + 1.5)
+box("m1", XBL - 0.155, E0 + 1.845, XC - 0.175, E0 + 2.155)        # short's ends to BL / BLB
+cut("v1", XBL, E0 + 2.0)
 dev("pc_n05", 2.9, E0 + 2.5)                                        # precharge: 3.48-3.64 BL side
 box("m1", 3.48, E0 + 2.595, XBL + 0.155, E0 + 2.905)
 cut("v1", XBL, E0 + 2.75)
@@ -120,6 +121,18 @@ hline("m3", E0 + 2.5, E0 + 3.0)
 for xg, wg, both in ((XC, 0.13, False), (3.305, 0.13, True)):
     gate_contact(xg, wg, E0 + 3.0, True, both)
 hline("m1", E0 + 3.22, E0 + 3.52)                                   # EQ
+# compensation on EQB (revision 3): W 1 beside each line, below the short; drain and source joined over
+# the gate onto BL / BLB; gate contacted from the top and taken up to EQB on Metal3, which runs across
+# between them and the short's strap. Every shape near EQB is one of a mirrored pair, so EQB couples
+# alike to BL and BLB: a first draw with EQB on Metal1 just above the latch's gate strap (a BLB net)
+# coupled 1.14 fF to BLB against 0.26 fF to BL, and one with its gate pads there 0.36 against 0.22 fF
+YD = E0                                                              # Activ 10.40 .. 11.40
+dev("pc_eqd", XBL + 0.295, YD)                                       # gate at XBL + 0.7
+box("m1", XBL - 0.155, YD, XBL + 1.035, YD + 1.0)                   # both ends joined over the gate
+cut("v1", XBL, YD + 0.5)
+gate_contact(XBL + 0.7, 0.13, YD + 1.0, True)
+stack(XBL + 0.7, YD + 1.37, 1, 3)
+hline("m3", YD + 1.17, YD + 1.57)                                   # EQB
 
 # ---- latch NMOS pair (W 3 L 0.5), mirrored: drains under BL/BLB, sources (SAN) inward ------------------
 dev("pc_san", XBL - 0.15, N0)
@@ -172,7 +185,8 @@ stack(XC, C0 + 0.14, 1, 4, both=False)
 
 # ---- ports, labelled on their metal in the top cell -----------------------------------------------------
 for name, layer, x, y in (("BL", "m2", XBL, C0 + 1.5), ("BLB", "m2", mx(XBL), C0 + 1.5),
-                          ("EQ", "m1", 0.3, E0 + 3.37), ("CSL", "m1", 0.3, C0 + 0.87),
+                          ("EQ", "m1", 0.3, E0 + 3.37), ("EQB", "m3", 0.3, YD + 1.37),
+                          ("CSL", "m1", 0.3, C0 + 0.87),
                           ("VBLEQ", "m3", 0.3, E0 + 2.75), ("SAN", "m3", 0.3, N0 + 1.5),
                           ("SAP", "m3", 0.3, P0 + 0.5), ("LIO", "m3", 0.3, C0 - 0.8),
                           ("LIOB", "m3", 0.3, C0 - 1.6), ("VSS", "m4", XC, C0 + 1.5)):

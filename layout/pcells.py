@@ -13,6 +13,7 @@ DEVICES = [  # cell name in the GDS, PCell, parameters (strings, as the PCells t
     ("pc_sap", "pmos", {"model": "sg13_lv_pmos", "w": "1u", "l": "1u", "ng": "1"}),      # latch PMOS
     ("pc_ptap", "ptap1", {"w": "0.78u", "l": "0.78u"}),                                   # substrate tie
     ("pc_ntap", "ntap1", {"w": "1u", "l": "1u"}),                                         # SAP well tie
+    ("pc_eqd", "nmos", {"model": "sg13_lv_nmos", "w": "1u", "l": "0.13u", "ng": "1"}),   # eq compensation
 ]
 
 lib = pya.Library.library_by_name("SG13_dev")

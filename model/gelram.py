@@ -205,7 +205,8 @@ VW, TR = sh["vw"], sh["t_rise"]
 v0 = V0["full"]
 F = 1e6
 cm = ngspice("cmatrix", f"""
-XC bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb san sap 0 lio lio 0 gelram_column
+* EQ low and EQB high (on lio's VDD), as while the cells share
+XC bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lio vb san sap 0 lio lio 0 gelram_column
 VWL wl0 0 {VW}
 VSAN san 0 dc {v0} ac 0
 VSAP sap 0 dc {v0} ac 0

@@ -23,9 +23,9 @@ VROW rowen 0 PWL(0 0 5n 0 5.1n {vdd})
 VCSL csl 0 0
 VLIO lio 0 {vdd}
 VLIOB liob 0 {vdd}
-XA bla blba wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eql vbleq san sap csl lio liob 0 gelram_column
-XB blb blbb wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eql vbleq san sap csl lio liob 0 gelram_column
-XCTRL rowen wlup_n eql eqs wlen sen sep_n vary 0 gelram_ctrl
+XA bla blba wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eql eqlb vbleq san sap csl lio liob 0 gelram_column
+XB blb blbb wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eql eqlb vbleq san sap csl lio liob 0 gelram_column
+XCTRL rowen wlup_n eql eqlb eqs wlen sen sep_n vary 0 gelram_ctrl
 XSAD sen sep_n eqs san sap vbleq vary 0 gelram_sadrv
 XDEC 0 0 0 0 wlen sel0 sel1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ra0l vary 0 gelram_rowdec
 XWD0 sel0 wl0 vary vpp 0 gelram_wldrv
@@ -34,24 +34,26 @@ XDET wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlup_n 0 gelram_wldet
 CWU wlup_n 0 25f
 * the other 14 columns (bench/othercol.sp, as in bench/column.sp)
 .include bench/othercol.sp
-XO2 wl0 wl1 eql vbleq san sap othercol
-XO3 wl0 wl1 eql vbleq san sap othercol
-XO4 wl0 wl1 eql vbleq san sap othercol
-XO5 wl0 wl1 eql vbleq san sap othercol
-XO6 wl0 wl1 eql vbleq san sap othercol
-XO7 wl0 wl1 eql vbleq san sap othercol
-XO8 wl0 wl1 eql vbleq san sap othercol
-XO9 wl0 wl1 eql vbleq san sap othercol
-XO10 wl0 wl1 eql vbleq san sap othercol
-XO11 wl0 wl1 eql vbleq san sap othercol
-XO12 wl0 wl1 eql vbleq san sap othercol
-XO13 wl0 wl1 eql vbleq san sap othercol
-XO14 wl0 wl1 eql vbleq san sap othercol
-XO15 wl0 wl1 eql vbleq san sap othercol
+XO2 wl0 wl1 eql eqlb vbleq san sap othercol
+XO3 wl0 wl1 eql eqlb vbleq san sap othercol
+XO4 wl0 wl1 eql eqlb vbleq san sap othercol
+XO5 wl0 wl1 eql eqlb vbleq san sap othercol
+XO6 wl0 wl1 eql eqlb vbleq san sap othercol
+XO7 wl0 wl1 eql eqlb vbleq san sap othercol
+XO8 wl0 wl1 eql eqlb vbleq san sap othercol
+XO9 wl0 wl1 eql eqlb vbleq san sap othercol
+XO10 wl0 wl1 eql eqlb vbleq san sap othercol
+XO11 wl0 wl1 eql eqlb vbleq san sap othercol
+XO12 wl0 wl1 eql eqlb vbleq san sap othercol
+XO13 wl0 wl1 eql eqlb vbleq san sap othercol
+XO14 wl0 wl1 eql eqlb vbleq san sap othercol
+XO15 wl0 wl1 eql eqlb vbleq san sap othercol
 * wire per column (extraction of 2026-12-24): WL 2.32 fF, EQ 2.36, SAN and SAP 2.28; 14 columns
 CW0 wl0 0 32.5f
 CW1 wl1 0 32.5f
 CWE eql 0 33.0f
+* EQB's wire, 2.14 fF a column (extraction of the revision-3 column, 2026-12-25), 14 columns
+CWEB eqlb 0 30.0f
 CSAN san 0 31.9f
 CSAP sap 0 31.9f
 .ic v(xctrl.wlq)=0 v(xctrl.wlq_b)={vdd}

@@ -17,9 +17,10 @@ o.append("* Leaves come from the sign-off configuration (the column extracted fr
 ports = ("VARY VPP VSS VBLEQ RA0 RA1 RA2 RA3 ROWEN CSL0 CSL1 CSL2 CSL3 LPRE_N WE "
          "DW0 DW1 DW2 DW3 DR0 DR1 DR2 DR3")
 o.append(f".subckt gelram_bank {ports}")
-o.append("* self-timed control: EQL (the bank's EQ line, on VARY), WLEN, SEN, SEP_N from ROWEN and the")
-o.append("* wordlines seen at their far end (no net is named EQ: 'eq' is an operator in ngspice expressions)")
-o.append("XCTRL ROWEN WLUP_N EQL EQS WLEN SEN SEP_N VARY VSS gelram_ctrl")
+o.append("* self-timed control: EQL (the bank's EQ line, on VARY) and EQLB (its complement), WLEN, SEN, SEP_N")
+o.append("* from ROWEN and the wordlines seen at their far end (no net is named EQ: 'eq' is an operator in")
+o.append("* ngspice expressions)")
+o.append("XCTRL ROWEN WLUP_N EQL EQLB EQS WLEN SEN SEP_N VARY VSS gelram_ctrl")
 sel = " ".join(f"SEL{r}" for r in range(ROWS))
 o.append("* row decoder with its address latches (hold while WLEN is high)")
 o.append(f"XDEC RA0 RA1 RA2 RA3 WLEN {sel} RA0L VARY VSS gelram_rowdec")
@@ -31,12 +32,13 @@ o.append("* whose VPP charge was 0.61 pJ a cycle and whose timing no longer trac
 o.append(f"XDET {wl} WLUP_N VSS gelram_wldet")
 o.append(f"CWU WLUP_N VSS {WLUP_WIRE}  ; the detector's line, estimate (tools/gen_bank.py)")
 o.append("CEQ EQL VSS 30f  ; the EQ line runs under all 16 columns and to the SAN/SAP equalizers")
+o.append("CEQB EQLB VSS 30f  ; EQ's complement runs beside it under all 16 columns (estimate, as CEQ)")
 o.append("* SAN and SAP drivers with their equalizers (on EQS, which ctrl holds high until sensing)")
 o.append("XSAD SEN SEP_N EQS SAN SAP VBLEQ VARY VSS gelram_sadrv")
 o.append("* the 16 columns: the drawn column, whose extraction carries its own bitline and wordline wire")
 for c in range(COLS):
     b, w_ = divmod(c, WORDS)
-    o.append(f"XCOL{c} BL{c} BLB{c} {wl} EQL VBLEQ SAN SAP CSL{w_} LIO{b} LIOB{b} VSS gelram_column")
+    o.append(f"XCOL{c} BL{c} BLB{c} {wl} EQL EQLB VBLEQ SAN SAP CSL{w_} LIO{b} LIOB{b} VSS gelram_column")
 o.append("* local I/O, one per bit; LIO pairs run across their four columns (~60 um of Metal3)")
 for b in range(BITS):
     o.append(f"XIO{b} LIO{b} LIOB{b} LPRE_N WE DW{b} DR{b} RA0L VARY VSS gelram_io")
