@@ -170,3 +170,42 @@ three attempts under revision 2 the row stays pending with its best figure, 4.19
   found (file names of the hosts are lower case).
 - signoff's goals read only the specification's figures (spec.ROW), not a bench's own figures:
   the review cases are therefore rows of the project's configuration (signoff/gelram.toml).
+
+## Stage 4 (issue 11): the equalizer
+
+Bench runs are `signoff sim signoff/gelram.toml BENCH --corner C`, 2026-12-25. The study deck is a
+scratch deck, not kept: the whole bank with the drawn column's extraction (or a copy of it with the
+equalizer's devices edited), ROWEN driven by a source; row 0 opens for 80 ns, 40 ns of precharge,
+then row 5, with empty cells in even and full cells in odd columns, so that the second activate
+sees the opposite polarity in every column; it prints the common-mode step as bench/pattern.sp
+measures it, the split at EQ's 90% fall and the empty and full cells' signals at ctrl's SEN.
+
+| # | block | what failed | cause | fix |
+|---|---|---|---|---|
+| 1 | bench/history.sp (design review F5) | At slow the history bench gave eq_residual 35 mV while signal_hist held 174 mV, which design review F5 took for a measure that does not measure what it says. | Neither was mistimed: timed from each activate's own ROWEN rise, the figures equal the old ones to the last digit (slow: residual 28.6, 34.9, 28.5, 35.0 mV and signal 178.3, 176.7, 174.0, 204.3 mV at activates 2-5; sf: 0.05 mV and 137.2 to 180.1 mV; a scratch copy of the bench at 4f4138d printing both, slow and sf). The split was real: EQ's rise at PRE lifted the pair ~120 mV above VBLEQ, where at slow the W 2 short's Vgs (~0.48 V) leaves it in subthreshold, so ~30 mV of split and ~50 mV of common mode were left when the next ACT came. An empty cell lost only 5-9 mV to it (183.5 mV at the first activate), because the common mode left high raises an empty cell's signal as much as the split lowers it, and the bench reads only empty cells; a full cell with the same history lost 36 mV (397 to 361 mV, study deck, slow). Activate 5 (204 mV) re-reads row 0, whose cell the first activate restored below 0 V (the wordline's falling step); the others read cells that start at 0 V. | The bench prints each activate's figures, checks each ROWEN edge against its command and stops (exit 1) on a failed measure (commit 4f4138d); the residual closed by the compensation (row 4). The bench still reads empty cells only. |
+| 2 | gelram_eq, attempt 1 | Release of the short before the precharge devices, their gates on EQP, a copy of EQ whose fall ctrl delays by ~1 ns, the wordline waiting for EQP low: the step at slow was 74-83 mV with W 0.5 precharge devices and 73-84 mV with W 0.15 (stage 3: 80-86 mV on the same deck); a 3.3 ns stagger with W 1 gave 42-45 mV and SEN 3.4 ns later; at fast 8.5-9.3 mV (study deck, slow and fast). No stagger exists without a line of its own: an RC delay on each column's precharge gates needs ~1 MOhm, a short of higher threshold lets go at most ~0.1 ns earlier, and EQS, the only other line, does not cross the array and falls after the wordline rises. | At slow and -40 C the precharge devices pass VBLEQ with Vgs = VARY/2 = 0.54 V, near their threshold: they drain the short's charge in tens of ns, not in the fraction of a ns that a stagger can take before the wordline. At fast they drain it. (It did cut the residual at slow to 0.07 mV: at PRE the short acts before the precharge devices feed the low line.) | Not taken; attempt 2, the compensation on EQ's complement. |
+| 3 | gelram_eq, attempt 2 | Compensation devices on EQB at the classic count, W 1.25 a line (the short's W 2 / 2 and the precharge device's W 0.5 / 2, L 0.13, drain and source on the line) with 0.3 fF of EQB wire assumed on each line, over-compensated: +16 mV at slow, +25 mV at fast (study deck). | The part of EQ's fall before its 90% point, where the step is measured from, and the charge that leaves through the devices while they still conduct early in that fall, have no counterpart: EQB, an inverter on EQ, rises only once EQ is near VARY/2. | W 1.0: the step within 6 mV at every corner with the assumed wire (study deck); drawn and extracted, 1.6-4.2 mV in pattern at the five corners (the attempt's table below). |
+| 4 | layout/column.py | The first two drawings of EQB coupled unequally to the pair: on Metal1 beside the latch's gate strap (a BLB net across the column) 1.14 fF to BLB against 0.26 fF to BL; on Metal3 with the compensation gates contacted from below, beside that strap, 0.36 against 0.22 fF (`signoff extract signoff/column.toml gelram_column`). | An unequal coupling turns EQB's edge into a split on the pair, an offset in every read: 0.1 fF is ~4 mV on a ~28 fF line. | Gates contacted from the top, EQB on Metal3 between them and the short's strap (moved up 0.5 um), every shape near EQB one of a mirrored pair: 0.26 against 0.28 fF (~0.8 mV); DRC clean, LVS matched, area 1103.2 um2 as before. |
+| 5 | gelram_column, extraction | In the extracted column each compensation device carries as=7.65 pm2 ps=61.3 um on its source besides the 0.34 pm2 of its drain (`signoff extract signoff/column.toml gelram_column`): the whole bit line's n-diffusion a second time, ~9 fF of junction on each line in every bank bench (the model's cbl_ff 39.0 fF at sf against 29.4 at stage 3). | A tool trap, not the circuit: Magic writes a device whose source and drain are one net with no area on one terminal (Magic's issue 237, "Unexpected extraction"), and ext2spice then gives that terminal the node's whole diffusion area. | Not worked around; every figure so far is pessimistic by it. With the two devices' as/ps set by hand to their drawn 0.34 pm2 / 2.68 um in a scratch copy of the extraction: share 247.6 mV at tt and 207.9 at sf (against 239.7 and 196.6), energy 4.39 pJ at tt (against 4.47). Open for the lead: a device that Magic extracts right (for example the source taken to the line through a kit resistor), or a 'tool:' row. |
+
+The common-mode step at ACT and the residual after the shortest tRP (design review S2, S3, F5),
+project rows cm_step (at most 20 mV, every corner) and eq_residual (at most 1 mV, slow and sf):
+
+| attempt | change | cm_step_mv tt / slow / fast / sf / fs | eq_residual_mv slow / sf | signal_hist_mv, worst | run |
+|---|---|---|---|---|---|
+| - | stage 3: W 2 short, W 0.5 precharge devices, all on EQ | 83.2 / 87.6 / 91.3 / 86.3 / 72.6 | 35.0 / 0.050 | 132.4 (sf) | stage-3 CI run (883ca34); residual per activate in row 1 |
+| 1 | the precharge devices on EQP, EQ's fall delayed ~1 ns (row 2) | - / 74-83 / 8.5-9.3 / - / - | 0.07 / - | - | study deck, slow and fast |
+| 2 | EQB, EQ's complement, and a W 1 compensation device a line on it, drawn (rows 3, 4) | 2.83 / 4.04 / 1.65 / 4.17 / 1.98 | 0.046 / 0.027 | 175.2 (sf) | pattern, history, commit 6505dc0 |
+
+What the compensation costs, on commit 6505dc0 against 68ea28e (2026-12-25): energy per cycle at tt
+4.21 to 4.47 pJ (e_vary_pj 2.79 to 3.04, e_vpp_pj 1.43 and e_seq_pj 1.12 unchanged), of which
+~0.08 pJ is row 5's extraction artifact (4.39 pJ without it), against design review P2's ~0.3 pJ;
+the bench's VBLEQ now delivers 31 fJ a cycle against 0.6 fJ (not counted in e_cycle_pj); standby
+37.4 nA at tt against 37.2; wlsense t_split 8.12 to 8.30 ns at slow and 9.62 to 9.93 ns at fs
+(the devices' channel while EQB is high and row 5's junction on each line); the wordline rises
+0.3-0.7 ns later after ROWEN (pattern eq_lead_ns 1.20-2.44 ns against 0.86-1.78). The signals
+rose: share 196.6 mV at sf against 172.9 (239.7 at tt against 219.0), signal_hist 175.2 mV at sf
+against 132.4, the drawn column alone 177.6 mV at sf against 139.8 (`signoff run -j 3
+signoff/column.toml`: DRC, LVS, the column bench at five corners and the layout fault, SIGNOFF PASS).
+The model (sf and fast): model_signal 5.15% at sf and 0.64% at fast against 7.12% and 3.51%;
+retention 78.9 ms at fast, VARY 1.08 V, against 86.1 ms (its cbl_ff carries row 5's junction).
