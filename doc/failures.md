@@ -182,7 +182,7 @@ measures it, the split at EQ's 90% fall and the empty and full cells' signals at
 
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
-| 1 | bench/history.sp (design review F5) | At slow the history bench gave eq_residual 35 mV while signal_hist held 174 mV, which design review F5 took for a measure that does not measure what it says. | Neither was mistimed: timed from each activate's own ROWEN rise, the figures equal the old ones to the last digit (slow: residual 28.6, 34.9, 28.5, 35.0 mV and signal 178.3, 176.7, 174.0, 204.3 mV at activates 2-5; sf: 0.05 mV and 137.2 to 180.1 mV; a scratch copy of the bench at 4f4138d printing both, slow and sf). The split was real: EQ's rise at PRE lifted the pair ~120 mV above VBLEQ, where at slow the W 2 short's Vgs (~0.48 V) leaves it in subthreshold, so ~30 mV of split and ~50 mV of common mode were left when the next ACT came. An empty cell lost only 5-9 mV to it (183.5 mV at the first activate), because the common mode left high raises an empty cell's signal as much as the split lowers it, and the bench reads only empty cells; a full cell with the same history lost 36 mV (397 to 361 mV, study deck, slow). Activate 5 (204 mV) re-reads row 0, whose cell the first activate restored below 0 V (the wordline's falling step); the others read cells that start at 0 V. | The bench prints each activate's figures, checks each ROWEN edge against its command and stops (exit 1) on a failed measure (commit 4f4138d); the residual closed by the compensation (row 4). The bench still reads empty cells only. |
+| 1 | bench/history.sp (design review F5) | At slow the history bench gave eq_residual 35 mV while signal_hist held 174 mV, which design review F5 took for a measure that does not measure what it says. | Neither was mistimed: timed from each activate's own ROWEN rise, the figures equal the old ones to the last digit (slow: residual 28.6, 34.9, 28.5, 35.0 mV and signal 178.3, 176.7, 174.0, 204.3 mV at activates 2-5; sf: 0.05 mV and 137.2 to 180.1 mV; a scratch copy of the bench at 4f4138d printing both, slow and sf). The split was real: EQ's rise at PRE lifted the pair ~120 mV above VBLEQ, where at slow the W 2 short's Vgs (~0.48 V) leaves it in subthreshold, so ~30 mV of split and ~50 mV of common mode were left when the next ACT came. An empty cell lost only 5-9 mV to it (183.5 mV at the first activate), because the common mode left high raises an empty cell's signal nearly as much as the split lowers it, and the bench reads only empty cells; a full cell with the same history lost 36 mV (397 to 361 mV, study deck, slow). Activate 5 (204 mV) re-reads row 0, whose cell the first activate restored below 0 V (the wordline's falling step); the others read cells that start at 0 V. | The bench prints each activate's figures, checks each ROWEN edge against its command and stops (exit 1) on a failed measure (commit 4f4138d); the residual closed by the compensation (row 4). The bench still reads empty cells only. |
 | 2 | gelram_eq, attempt 1 | Release of the short before the precharge devices, their gates on EQP, a copy of EQ whose fall ctrl delays by ~1 ns, the wordline waiting for EQP low: the step at slow was 74-83 mV with W 0.5 precharge devices and 73-84 mV with W 0.15 (stage 3: 80-86 mV on the same deck); a 3.3 ns stagger with W 1 gave 42-45 mV and SEN 3.4 ns later; at fast 8.5-9.3 mV (study deck, slow and fast). No stagger exists without a line of its own: an RC delay on each column's precharge gates needs ~1 MOhm, a short of higher threshold lets go at most ~0.1 ns earlier, and EQS, the only other line, does not cross the array and falls after the wordline rises. | At slow and -40 C the precharge devices pass VBLEQ with Vgs = VARY/2 = 0.54 V, near their threshold: they drain the short's charge in tens of ns, not in the fraction of a ns that a stagger can take before the wordline. At fast they drain it. (It did cut the residual at slow to 0.07 mV: at PRE the short acts before the precharge devices feed the low line.) | Not taken; attempt 2, the compensation on EQ's complement. |
 | 3 | gelram_eq, attempt 2 | Compensation devices on EQB at the classic count, W 1.25 a line (the short's W 2 / 2 and the precharge device's W 0.5 / 2, L 0.13, drain and source on the line) with 0.3 fF of EQB wire assumed on each line, over-compensated: +16 mV at slow, +25 mV at fast (study deck). | The part of EQ's fall before its 90% point, where the step is measured from, and the charge that leaves through the devices while they still conduct early in that fall, have no counterpart: EQB, an inverter on EQ, rises only once EQ is near VARY/2. | W 1.0: the step within 6 mV at every corner with the assumed wire (study deck); drawn and extracted, 1.6-4.2 mV in pattern at the five corners (the attempt's table below). |
 | 4 | layout/column.py | The first two drawings of EQB coupled unequally to the pair: on Metal1 beside the latch's gate strap (a BLB net across the column) 1.14 fF to BLB against 0.26 fF to BL; on Metal3 with the compensation gates contacted from below, beside that strap, 0.36 against 0.22 fF (`signoff extract signoff/column.toml gelram_column`). | An unequal coupling turns EQB's edge into a split on the pair, an offset in every read: 0.1 fF is ~4 mV on a ~28 fF line. | Gates contacted from the top, EQB on Metal3 between them and the short's strap (moved up 0.5 um), every shape near EQB one of a mirrored pair: 0.26 against 0.28 fF (~0.8 mV); DRC clean, LVS matched, area 1103.2 um2 as before. |
@@ -209,3 +209,6 @@ against 132.4, the drawn column alone 177.6 mV at sf against 139.8 (`signoff run
 signoff/column.toml`: DRC, LVS, the column bench at five corners and the layout fault, SIGNOFF PASS).
 The model (sf and fast): model_signal 5.15% at sf and 0.64% at fast against 7.12% and 3.51%;
 retention 78.9 ms at fast, VARY 1.08 V, against 86.1 ms (its cbl_ff carries row 5's junction).
+The sense amplifier's offset on its drawn column: sigma 5.20 mV over 50 samples at tt against
+4.75 mV (mean 0.80 mV), the compensation devices' own mismatch (offset, tt). Power-up: all ten runs
+met (no row open after reset, the word read right, no command refused; powerup, five corners).
