@@ -44,7 +44,7 @@ XDET wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vary 0 gelram_wldet
 
 .option method=gear reltol=1e-4
 .save v(in) v(out) v(vpp) v(vary) i(VPP) i(VSENSE)
-+ v(xdrv.inb) v(xdrv.inn) v(xdrv.a) v(xdrv.b) v(xdrv.am) v(xdrv.bm) v(xdrv.x) v(xdrv.ka) v(xdrv.kb)
++ v(xdrv.inn) v(xdrv.a) v(xdrv.b) v(xdrv.p) v(xdrv.ka)
 
 .control
 tran 10p 210n
@@ -127,26 +127,22 @@ let i_vpp_static_na = ihi_na
 if ilo_na > ihi_na
   let i_vpp_static_na = ilo_na
 end
-* |Vgs| of every HV device in the driver, from its node voltages. NMOS (source at 0): ON (gate
-* A), IXN (gate OUT), NA (gate INN), NB (gate INB). PMOS with source at VPP: PA (gate B), PB and
-* OP (gate A), PAE (gate X), PBE and IXP (gate OUT); the keeper legs PAL and PBL (gate VSS: VPP).
-* The boost devices PAB (gate B, source AM) and PBB (gate A, source BM) and the keeper switches PA
-* (gate B, source KA) and PB (gate A, source KB) use their sources. max(a, b) is written
-* (a + b + |a - b|)/2. Nodes that ring below 0 count (gate overstress).
+* |Vgs| of every HV device in the driver, from its node voltages (the stage-4 driver's devices;
+* the stage-2 list named nodes that driver no longer has). NMOS with source at 0: ON and PN2
+* (gate A), NA (gate INN), NB (gate P); NP2 (gate OUT, source P). PMOS with source at VPP: OP
+* (gate A), PAB (gate B), the keeper legs PAL (gate VSS: VPP) and PBL (gate VARY: VPP - VARY);
+* the keeper switch PA (gate OUT, source KA). max(a, b) is written (a + b + |a - b|)/2. Nodes that
+* ring below 0 or above VPP count (gate overstress).
 let vp = v(vpp)
 let vgs_n = vecmax(v(xdrv.a))
-let vgs_n = (vecmax(v(out)) + vgs_n + abs(vecmax(v(out)) - vgs_n))/2
 let vgs_n = (vecmax(v(xdrv.inn)) + vgs_n + abs(vecmax(v(xdrv.inn)) - vgs_n))/2
-let vgs_n = (vecmax(v(xdrv.inb)) + vgs_n + abs(vecmax(v(xdrv.inb)) - vgs_n))/2
+let vgs_n = (vecmax(v(xdrv.p)) + vgs_n + abs(vecmax(v(xdrv.p)) - vgs_n))/2
+let vgs_n = (vecmax(abs(v(out) - v(xdrv.p))) + vgs_n + abs(vecmax(abs(v(out) - v(xdrv.p))) - vgs_n))/2
 let vgs_p = vecmax(vp - v(xdrv.a))
 let vgs_p = (vecmax(vp - v(xdrv.b)) + vgs_p + abs(vecmax(vp - v(xdrv.b)) - vgs_p))/2
-let vgs_p = (vecmax(vp - v(xdrv.x)) + vgs_p + abs(vecmax(vp - v(xdrv.x)) - vgs_p))/2
-let vgs_p = (vecmax(vp - v(out)) + vgs_p + abs(vecmax(vp - v(out)) - vgs_p))/2
-let vgs_p = (vecmax(abs(v(xdrv.b) - v(xdrv.am))) + vgs_p + abs(vecmax(abs(v(xdrv.b) - v(xdrv.am))) - vgs_p))/2
-let vgs_p = (vecmax(abs(v(xdrv.a) - v(xdrv.bm))) + vgs_p + abs(vecmax(abs(v(xdrv.a) - v(xdrv.bm))) - vgs_p))/2
 let vgs_p = (vecmax(vp) + vgs_p + abs(vecmax(vp) - vgs_p))/2
-let vgs_p = (vecmax(abs(v(xdrv.b) - v(xdrv.ka))) + vgs_p + abs(vecmax(abs(v(xdrv.b) - v(xdrv.ka))) - vgs_p))/2
-let vgs_p = (vecmax(abs(v(xdrv.a) - v(xdrv.kb))) + vgs_p + abs(vecmax(abs(v(xdrv.a) - v(xdrv.kb))) - vgs_p))/2
+let vgs_p = (vecmax(vp - v(vary)) + vgs_p + abs(vecmax(vp - v(vary)) - vgs_p))/2
+let vgs_p = (vecmax(abs(v(out) - v(xdrv.ka))) + vgs_p + abs(vecmax(abs(v(out) - v(xdrv.ka))) - vgs_p))/2
 let hv_vgs_max = (vgs_n + vgs_p + abs(vgs_n - vgs_p))/2
 echo "t_rise_ns = $&t_rise_ns"
 echo "t_fall_ns = $&t_fall_ns"
