@@ -24,7 +24,7 @@
 *   PAL's gate is at VSS, not at VARY, so that A does not float while VPP ramps after VARY (with
 *   both keepers gated at VARY the wordline rose to 0.21 V at sf in that order; scratch deck below).
 *   Scratch power-up deck (one driver, IN at 0, the shifter bench's load, each supply ramped 0 to
-*   full over 10 us, the other after it; tt, sf, fast, 2026-12-25): the wordline stays below 23 mV
+*   full over 10 us, the other after it; tt, sf, fast, 2026-12-25): the wordline stays below 24 mV
 *   in both orders and VPP draws at most 0.01 uA (the stage-2 driver: up to 0.63 V and 96 uA per
 *   driver at sf, VPP first).
 * R1 DC check (mos_sf, -40 C, VARY 1.08 V, VPP 3.6 V, drains at 0.9 / 1.8 / 2.7 V, ngspice op,
@@ -44,7 +44,11 @@
 *   3.3 fC (KA's dip and NA against PAL until OUT is high). From VARY, the driver's inputs
 *   included: 36.1 fC a pair (P's pulse, NB's gate, the two inverters; 26.0 before) plus 3.4 fC
 *   into IN from the row decoder (6.5 before).
-* Same run date, shifter bench at the five corners: see doc/failures.md, stage 4.
+* Same run date and tree, shifter bench, tt / slow / fast / sf / fs: q_flip 58.8 / 50.4 / 69.5 /
+*   67.6 / 52.7 fC (stage 2: 99.3 / 79.9 / 128.2 / 109.2 / 87.0); t_rise 0.92 / 1.10 / 0.84 / 0.88 /
+*   1.26 ns; t_fall 1.04 / 1.22 / 0.95 / 0.96 / 1.28 ns; OUT's 10-90% edges at most 1.91 ns (e_rise,
+*   fs; stage 2: 1.94) and 1.04 ns (e_fall, fs); i_vpp_static at most 0.16 nA (fast); hv_vgs_max
+*   3.359 / 3.079 / 3.664 / 3.655 / 3.052 V (stage 2: 3.720 V at sf, 3.687 V at fast).
 * Every HV device whose gate swings to VPP has L >= 0.6 um; NA and NB gates see VARY only (L 0.45).
 .subckt gelram_wldrv IN OUT VARY VPP VSS
 * input path of NA on VARY: the pull-down gate rises fast (strong PMOS) and falls slowly (long
