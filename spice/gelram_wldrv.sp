@@ -16,8 +16,8 @@
 *   no switch, no boost of its own and no arming inverter; A's boost needs no series stop.
 *   No static path exists in either state (IN low: P = 0 by PN2, NB and NA off; IN high: P = 0 by
 *   PN1, PA off, PAB off with B at VPP).
-*   A re-activation within ~10 ns of a wordline's fall would meet B still low and wait for it (NA
-*   against PAB until PBL has raised B); the sequencer's tRP of 2 cycles keeps it 40 ns away.
+*   A re-activation before B has recovered would meet PAB still on and wait for PBL to raise B
+*   (NA against PAB meanwhile); the sequencer's tRP of 2 cycles keeps it 40 ns away.
 * Power-up: with VPP first (inputs and VARY at 0) PBL is fully on, B follows VPP and PAB is off;
 *   A follows VPP through PAL and PA (OUT at 0), so OP stays off and the wordline low. With VARY
 *   first and IN low, B floats low until VPP passes VARY + |Vtp|, which only turns PAB on (A up).
@@ -26,14 +26,16 @@
 *   Scratch power-up deck (one driver, IN at 0, the shifter bench's load, each supply ramped 0 to
 *   full over 10 us, the other after it; tt, sf, fast, 2026-12-25): the wordline stays below 24 mV
 *   in both orders and VPP draws at most 0.01 uA (the stage-2 driver: up to 0.63 V and 96 uA per
-*   driver at sf, VPP first).
+*   driver at sf, VPP first). In the bank (powerup at sf and fast, both orders, commit 642d734):
+*   with VPP first the wordlines stay below 28 mV and VPP draws at most 0.16 uA (stage 3's run:
+*   up to 1.14 V and 1.55 mA).
 * R1 DC check (mos_sf, -40 C, VARY 1.08 V, VPP 3.6 V, drains at 0.9 / 1.8 / 2.7 V, ngspice op,
 *   scratch deck, 2026-12-25):
 *   NA W 2 L 0.45 ng 2 at Vgs = 1.08 V sinks 70.5 / 78.9 / 86.5 uA; A's keeper PAL W 0.15 L 8 +
 *   PA W 0.15 L 0.6 (both gates at 0) sources 3.74 / 3.61 / 2.44 uA: 18.8 / 21.8 / 35.4x.
 *   NB W 1.5 L 0.45 ng 2 sinks 51.6 / 58.1 / 64.0 uA; B's keeper PBL W 0.15 L 5 with its gate at
 *   VARY (Vgs = -2.52 V) sources 2.81 / 2.80 / 2.53 uA: 18.4 / 20.7 / 25.3x (R1: >= 15x).
-* Charge (signoff sim signoff/gelram.toml shifter --corner tt, working tree, 2026-12-25): q_flip
+* Charge (signoff sim signoff/gelram.toml shifter --corner tt, commit 642d734, 2026-12-25): q_flip
 *   58.8 fC per up-and-down pair beyond the load's (this wordline: 16 cells, 37.1 fF of wire, the
 *   detector), against 99.3 fC for the stage-2 driver (boosts on both sides, X arming inverter).
 *   Where it goes (scratch split of every device's VPP terminals, shifter load, tt): A's rise
