@@ -184,12 +184,12 @@ bench's load, each supply ramped over 10 us, the other after it); all 2026-12-25
 | - | gelram_wldrv, pulsed first cut (NB W 1) | NB against B's keeper (W 0.15 L 5, gate at VSS) had a current ratio of 6.2x at sf, -40 C, VARY 1.08 V, VPP 3.6 V, drains at 1.8 V (design review R1: 15x), though the shifter figures were met at tt and fs (q_flip 66.3 fC at tt). | B's keeper is always on, with no switch, so it pulls at its full Vgs (6.1 uA), and a W 1 HV NMOS at Vgs = 1.08 V sinks 38 uA. | B's keeper gated at VARY (2.8 uA at that corner) and NB W 1.5: 20.7x; NB W 3 with the gate at VSS cost 4.7 fC a pair more at tt (R1 DC deck, scratch shifter deck). |
 | - | gelram_wldrv, both keepers gated at VARY (57.3 fC at tt) | With VARY up first, the wordline rose to 0.21 V at sf while VPP ramped (the stage-2 driver: 0.019 V). | A's keeper stayed off until VPP passed VARY + \|Vtp\|, so A floated and OP, its gate lagging VPP, lifted the wordline. | A's keeper gated at VSS, at L 8 (3.6 uA at the R1 corner, so NA stays W 2, 21.8x): the wordline stays below 24 mV in both orders at tt, sf and fast, for 58.8 fC at tt (scratch power-up deck). |
 | - | gelram_wldrv | NA's release made fast (I1N W 0.3 L 0.13 instead of W 0.15 L 1) raised hv_vgs_max to 3.81 V at fast (3.66 V with W 0.15 L 1; the stage-2 driver: 3.69 V) for 0.5 fC less at fast and 0.5 fC more at tt. | Entry 18 again: A dips below 0 when NA lets go before B and the output have moved. | I1N kept at W 0.15 L 1 (scratch shifter deck, tt, fs, fast). |
-| - | bench/pattern.sp at sf, with this driver | The run stopped at 3.18634 us with "Timestep too small ... timestep = 2.5e-21: cause unrecorded", twice at the same instant (`signoff sim signoff/gelram.toml pattern --corner sf`, netlist of 642d734); tt, fast and fs ran with every row met. | No circuit stall: row 5 is open in a write, every saved node is still (wordline 3.6001 V, steps grown to the 2 ns limit), and the failed step is a few ulps of 3.2 us, a breakpoint next to the accepted time point (the tool-note trap of XSPICE sources and bridges); a copy of the deck that stops at 3188 ns passed that instant, and itl4 = 100 did not move it (scratch copies of the run folder). The driver change only moved the time steps (stage 3 ran pattern at sf). | Open: a matter of the bench or its host's bridges, outside this part's files; left to the lead. |
+| - | bench/pattern.sp at sf, with this driver | The run stopped at 3.18634 us with "Timestep too small ... timestep = 2.5e-21: cause unrecorded", twice at the same instant (`signoff sim signoff/gelram.toml pattern --corner sf`, netlist of 642d734); tt, slow, fast and fs ran with every row met. | No circuit stall: row 5 is open in a write, every saved node is still (wordline 3.6001 V, steps grown to the 2 ns limit), and the failed step is a few ulps of 3.2 us, a breakpoint next to the accepted time point (the tool-note trap of XSPICE sources and bridges); a copy of the deck that stops at 3188 ns passed that instant, and itl4 = 100 did not move it (scratch copies of the run folder). The driver change only moved the time steps (stage 3 ran pattern at sf). | Open: a matter of the bench or its host's bridges, outside this part's files; left to the lead. |
 
 The goal is met at tt: q_flip 58.8 fC (99.3 before), 50.4 / 69.5 / 67.6 / 52.7 fC at slow / fast /
 sf / fs (79.9 / 128.2 / 109.2 / 87.0 before), every wldrv row met at the five corners (`signoff sim
 signoff/gelram.toml shifter --corner tt,slow,fast` and `--corner sf,fs`, commit 642d734,
-2026-12-25). In the bank, on the same netlist (the commit after it changes comments only): energy
+2026-12-25). In the bank, on the same netlist (the later commits change comments and records only): energy
 at tt 4.08 pJ (VPP 1.29, VARY 2.79) against 4.21 pJ (VPP 1.43, VARY 2.79) for main at 68ea28e;
 wlsense at slow and fs, and at VARY 1.32 V with VPP 3.0 V, every row met (t_split 8.12 / 9.62 ns,
 5.73 / 7.42 ns at VARY 1.32 V); powerup at sf and fast, both orders, every row met, and with VPP
