@@ -1,9 +1,10 @@
 # GELRAM: 256-bit 1T1C embedded DRAM bank on IHP SG13G2.
-# make all    build everything the benches need (logic, co-simulation, the drawn column's GDS)
+# make all    build everything the benches need (the routed sequencer, co-simulation, the drawn column's GDS)
 # make demo   the bank writes and reads checkerboard and inverse at typical (one bench, one corner)
 # make test   what CI runs: build, then `signoff run` whole on every configuration in signoff/
 # make tables the sizing tables (gm/ID, delay, leakage) from ngspice sweeps, into tools/tables/
-# make flow   the sequencer through the stock OpenROAD flow (flow/run.sh), and doc/seq_layout.png
+# make seq    the sequencer through the OpenROAD flow (flow/run.sh) as netlists for the benches
+# make flow   the same, and doc/seq_layout.png
 # make plots-model  the model at every corner and the datasheet's curves from it (doc/*.png)
 
 ifndef PDK_ROOT
@@ -15,9 +16,9 @@ CONFIGS   = $(wildcard signoff/*.toml)
 RUNS      = $(filter-out %.limits.toml,$(CONFIGS))
 JOBS     ?= 8
 
-.PHONY: all logic cosim netlists check-generated demo test tables plots clean
+.PHONY: all seq cosim netlists check-generated demo test tables plots clean
 
-all: logic cosim layout
+all: seq cosim layout
 
 # hand-written generators of the two repetitive netlists: `make netlists` rewrites the committed files
 # after an edit of a generator; `make check-generated` (part of make test) proves they still agree
@@ -34,13 +35,24 @@ check-generated:
 	cmp build/gen/gelram_ctrl.sp spice/gelram_ctrl.sp
 	cmp build/gen/gelram_bank.sp spice/gelram_bank.sp
 
-# the sequencer synthesized to the kit's standard cells, as a SPICE subcircuit (design review R11)
-logic: build/logic/gelram_seq.sp
-build/logic/gelram_seq.sp: $(SEQ_RTL) flow/synth.ys tools/v2spice.py
-	mkdir -p build/logic
-	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/sg13g2_stdcell_typ.lib
-	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s flow/synth.ys
-	python3 tools/v2spice.py build/logic/gelram_seq_syn.v $(STDCELL)/spice/sg13g2_stdcell.spice $@
+# the sequencer as routed (design review E1): the OpenROAD flow (flow/run.sh, flow/config.mk, hooks)
+# into build/flow, its final Verilog copied for the Icarus benches' gate-level runs, and the same
+# netlist with each routed net's capacitance from the flow's SPEF written as a SPICE subcircuit for
+# the benches that run the sequencer as transistors (tools/v2spice.py). The signoff bench `flow`
+# runs the same script again in its own folder.
+SEQ_RESULTS = build/flow/orfs/results/ihp-sg13g2/gelram_seq/base
+SEQ_FLOW    = $(SEQ_RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/cts.tcl flow/post_cts.tcl \
+              flow/sta.tcl flow/make_tracks.tcl flow/fastroute.tcl
+seq: build/seq/gelram_seq.sp build/seq/gelram_seq.v
+$(SEQ_RESULTS)/6_final.v $(SEQ_RESULTS)/6_final.spef $(SEQ_RESULTS)/6_final.gds &: $(SEQ_FLOW)
+	SIGNOFF_DIR=build/flow bash flow/run.sh
+build/seq/gelram_seq.v: $(SEQ_RESULTS)/6_final.v
+	mkdir -p build/seq
+	cp $< $@
+build/seq/gelram_seq.sp: $(SEQ_RESULTS)/6_final.v $(SEQ_RESULTS)/6_final.spef tools/v2spice.py
+	mkdir -p build/seq
+	python3 tools/v2spice.py $(SEQ_RESULTS)/6_final.v $(SEQ_RESULTS)/6_final.spef \
+	  $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # the command hosts that run the RTL sequencer inside ngspice (d_cosim, Icarus)
 cosim: build/cosim/pattern_host.vvp build/cosim/wlsense_host.vvp
@@ -93,12 +105,8 @@ build/layout/gelram_column.gds: layout/column.py build/layout/pcells.gds
 doc/column_layout.png: build/layout/gelram_column.gds layout/png.py
 	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -r layout/png.py
 
-# the sequencer through the kit's stock OpenROAD flow by hand (bench `flow` runs the same script in its
-# own folder, at sign-off), and doc/seq_layout.png, the committed picture of its routed layout
+# doc/seq_layout.png, the committed picture of the sequencer's routed layout (the run of `make seq`)
 .PHONY: flow
-SEQ_GDS = build/flow/orfs/results/ihp-sg13g2/gelram_seq/base/6_final.gds
 flow: doc/seq_layout.png
-$(SEQ_GDS): $(SEQ_RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/sta.tcl flow/make_tracks.tcl flow/fastroute.tcl
-	bash flow/run.sh
-doc/seq_layout.png: $(SEQ_GDS) layout/png.py
+doc/seq_layout.png: $(SEQ_RESULTS)/6_final.gds layout/png.py
 	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ -rd size=480x480 -r layout/png.py

@@ -1,6 +1,15 @@
 * energy: energy per activate-precharge cycle from VARY and VPP (specification row 5, typical)
-* The bank with its sequencer synthesized to the kit's standard cells (build/logic/gelram_seq.sp,
-* made by `make logic`) as transistors on VARY (design review R11). CLK runs at 50 MHz throughout.
+* The bank with its sequencer as routed (build/seq/gelram_seq.sp, made by `make seq`: the OpenROAD
+* flow's final netlist of kit standard cells with its clock tree and hold delays, and every routed
+* net's capacitance from the flow's SPEF as one capacitor to VSS) as transistors on VARY (design
+* review R11, E1). CLK runs at 50 MHz throughout.
+* Where the charge is booked: the bench's sources are the host's drivers. VCLK drives the macro's
+* CLK pin, which sees one load, the clock tree's root buffer (an sg13g2_buf_1 input, 2.3 fF in the
+* kit's Liberty) and the pin's routed wire (Cw_CLK in the netlist, about 3 fF): that charge is the
+* host's. Everything behind the pin, the root buffer's output and every clock gate, clock pin and
+* node after it, is the bank's, drawn from VSEQ. The other inputs (RST_N, ACT, PRE, RA and the pins
+* tied low) are driven the same way by ideal sources: each pin's gate inputs and wire are the host's,
+* every node behind them the bank's.
 * ACT (row 5) at edges 5, 9, 13, 17 and PRE at edges 7, 11, 15: ACT, PRE at tRAS = 2, the next ACT
 * at tRP = 2 (revision 2), a period of 4 clock cycles (80 ns). The sequence is periodic from edge 9
 * on, so the energy over one period, from 5 ns before edge 13 to 5 ns before edge 17, is one whole cycle:
@@ -8,7 +17,7 @@
 * Prints e_cycle_pj (VARY + VPP), e_vary_pj (the sequencer's included), e_vpp_pj, e_seq_pj, e_vbleq_pj (the bench's VBLEQ, not counted).
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
-.include build/logic/gelram_seq.sp
+.include build/seq/gelram_seq.sp
 VARY vary 0 {vdd}
 * the sequencer's VARY, on a source of its own so that its share is printed too
 VSEQ vseq 0 {vdd}

@@ -1,7 +1,8 @@
 * history: every column's bitline polarity flips at every activate, at the shortest tRP (design
-* review S3). The bank with its sequencer synthesized to the kit's standard cells (`make logic`,
-* build/logic/gelram_seq.sp) as transistors on VARY; its outputs drive the bank directly, so the
-* bank's inputs come through real standard-cell outputs (design review S5). Rows 0, 10 (true) and
+* review S3). The bank with its sequencer as routed (`make seq`, build/seq/gelram_seq.sp: the flow's
+* final netlist with each routed net's SPEF capacitance) as transistors on VARY; its outputs drive
+* the bank directly, so the bank's inputs come through real standard-cell outputs (design review
+* S5). Rows 0, 10 (true) and
 * 5, 15 (anti) hold logical 0 in every column (a 0 is an empty cell in true and anti rows alike),
 * so a true row leaves BL low and an anti row leaves BLB low: reading 0, 5, 10, 15, 0, 5, 10, 15
 * flips each pair's polarity at every activate, which the checkerboard of the pattern bench never
@@ -14,7 +15,7 @@
 * the 5 reads against 0000). Five activates, not eight: eight took 13 minutes at tt.
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
-.include build/logic/gelram_seq.sp
+.include build/seq/gelram_seq.sp
 VARY vary 0 {vdd}
 VPP vpp 0 {vpp}
 VBLEQ vbleq 0 {vdd/2}

@@ -1,7 +1,7 @@
 * powerup: the bank and its sequencer from zero supplies, in either order (architecture, section "Power-up")
-* The bank with the sequencer synthesized to the kit's standard cells (build/logic/gelram_seq.sp,
-* `make logic`) as transistors on VARY. Nothing is started from .ic: every node begins at 0 V with
-* the supplies, and the latches keep what the ramps leave them.
+* The bank with the sequencer as routed (build/seq/gelram_seq.sp, `make seq`: the flow's final
+* netlist with each routed net's SPEF capacitance) as transistors on VARY. Nothing is started from
+* .ic: every node begins at 0 V with the supplies, and the latches keep what the ramps leave them.
 *   vpp_first = 1: VPP ramps 0 to {vpp} over 10 us, then VARY (and VBLEQ = VARY/2) over the next 10 us
 *   vpp_first = 0: VARY and VBLEQ first, then VPP
 * RST_N is low throughout both ramps (CLK stopped low, every strobe low); CLK (50 MHz) starts 200 ns
@@ -25,7 +25,7 @@
 *   the shifters' crowbar while they resolve (datasheet: how long the in-rush peak lasts)
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
-.include build/logic/gelram_seq.sp
+.include build/seq/gelram_seq.sp
 * the order: a row's at = {vpp_first = [0, 1]} runs both; alone the deck runs VPP first
 .param vpp_first=1
 * each ramp starts 100 ns in and lasts 10 us; the second starts when the first ends

@@ -12,7 +12,7 @@
 // that is X or Z counts once in unknown_outputs. The outputs are also sampled once before RST_N
 // falls: if none is unknown there, the test did not start from an unknown state, and it stops.
 //
-// Compiled with GATES defined it runs the synthesized netlist (make logic) and prints its figures
+// Compiled with GATES defined it runs the routed netlist (make seq) and prints its figures
 // with the suffix _gates.
 module seqreset_tb;
   parameter int unsigned SEED   = 32'd9;     // fixed: CI gates on this run
@@ -24,7 +24,7 @@ module seqreset_tb;
   wire  [3:0] DOUT, BRA, CSL, DW;
   wire        REFUSED, IDLE, ROWEN, LPRE_N, WE;
 
-  // the sequencer under test, RTL or synthesized netlist (bench/seq_dut.svh)
+  // the sequencer under test, RTL or routed netlist (bench/seq_dut.svh)
 `include "seq_dut.svh"
 
   wire [20:0] outs = {DOUT, BRA, CSL, DW, REFUSED, IDLE, ROWEN, LPRE_N, WE};

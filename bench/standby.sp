@@ -1,6 +1,9 @@
 * standby: standby current from VARY and VPP with refresh running (specification row 6, typical)
-* The bank with its sequencer synthesized to the kit's standard cells (build/logic/gelram_seq.sp,
-* `make logic`) as transistors on VARY (design review R11). Reset with a few clock edges, then idle
+* The bank with its sequencer as routed (build/seq/gelram_seq.sp, `make seq`: the OpenROAD flow's
+* final netlist with its clock tree and hold delays, and each routed net's SPEF capacitance to VSS)
+* as transistors on VARY (design review R11, E1). As in the energy bench, the sources are the
+* host's drivers: VCLK charges the CLK pin (the root buffer's input and the pin's wire), the other
+* sources their pins; everything behind the pins is the bank's. Reset with a few clock edges, then idle
 * with CLK stopped and every row closed (bitlines held at VBLEQ), then one REF at 2.11 us, run by four
 * clock edges, then idle again.
 *   i_standby_na = idle (I(VARY) + I(VPP)) + 16 x Q_REF / 8 ms
@@ -15,7 +18,7 @@
 * own leakage (cells, equalizers, latches) is fed from VBLEQ, i_vbleq_na, and through SAN/SAP.
 .include spice/gelram_column.sp
 .include spice/gelram_bank.sp
-.include build/logic/gelram_seq.sp
+.include build/seq/gelram_seq.sp
 VARY vary 0 {vdd}
 * the sequencer's VARY, on a source of its own so that its share is printed
 VSEQ vseq 0 {vdd}
