@@ -5,11 +5,11 @@
 # (the stage has placed the tree and estimated its parasitics just before)
 set ::clock_tree_built 1
 source $::env(GELRAM_SDC)
-# The nets that move in every ACT-PRE cycle, from the root's flop t and the strobes (the keep nets
-# of rtl/gelram_seq.sv), stay as synthesized: hold is met on the paths' quiet branches behind them
-# (BRA's inputs, the REF and RD/WR decode), where a delay cell does not switch with each cycle.
-# ROWEN, which is also a port, is not among them: its pin's hold is met on its own path.
-set_dont_touch [get_nets -quiet {t ok ap acc_act acc_pre acc_ap ap_left}]
+# early and late, flops on the tree's root that switch in every ACT-PRE cycle, stay as
+# synthesized: hold (their paths into the gated registers, whose clock comes a gate later) is met
+# on the quiet branches behind them, where a delay cell does not switch with each cycle, and not on
+# their own nets. ROWEN, a port too, is not among them: its pin's hold is met on its own path.
+set_dont_touch [get_nets -quiet {early late}]
 repair_timing_helper
 detailed_placement
 check_placement -verbose
