@@ -5,7 +5,7 @@
 * review R11, E1). CLK runs at 50 MHz throughout.
 * Where the charge is booked: the bench's sources are the host's drivers. VCLK drives the macro's
 * CLK pin, which sees one load, the clock tree's root buffer (an sg13g2_buf_1 input, 2.3 fF in the
-* kit's Liberty) and the pin's routed wire (Cw_CLK in the netlist, about 3 fF): that charge is the
+* kit's Liberty) and the pin's routed wire (Cw_CLK in the netlist, 5 fF): that charge is the
 * host's. Everything behind the pin, the root buffer's output and every clock gate, clock pin and
 * node after it, is the bank's, drawn from VSEQ. The other inputs (RST_N, ACT, PRE, RA and the pins
 * tied low) are driven the same way by ideal sources: each pin's gate inputs and wire are the host's,

@@ -1,14 +1,15 @@
 # PRE_CTS_TCL of the flow: the sequencer's clock tree built by hand, then TritonCTS told to skip
 # every clock net. The sequencer sits inside a macro: its host drives the CLK pin, and everything
 # behind the pin is the bank's charge, paid at every edge (design review E1). The stock tree
-# (an H-tree of three buffers on every clock net, however few its sinks; delay buffers that
-# balance the gated trees against the ungated one; a dummy load) cost about 3 pJ an ACT-PRE
-# cycle. Here:
-#  - CLK: one root buffer (sg13g2_buf_2) at the centroid of its sinks, so that the pin sees one
-#    input (about 2.6 fF) and its wire, not a crowd of clock pins;
+# (an H-tree of three sg13g2_buf_4 on every clock net, however few its sinks; delay buffers that
+# balance the gated trees against the ungated one; a dummy load) cost 2.5 pC, 3 pJ, of the
+# sequencer's 4.7 pJ an ACT-PRE cycle (doc/failures.md, stage 4). Here:
+#  - CLK: one root buffer at the centroid of its sinks, so that the pin sees one input and its
+#    wire, not a crowd of clock pins; sg13g2_buf_1 (2.3 fF in, 8.5 fC a cycle of its own against
+#    13.7 for buf_2) drives the root's five sinks, about 26 fF with their wire;
 #  - each gated clock (a clock gate's GCLK) drives its sinks directly while they are at most 8,
-#    the kit's Liberty max_fanout; a net with more is split into groups of at most 8 sinks, each
-#    behind a buf_2 at its group's centroid (none today: see the RTL);
+#    the kit's Liberty max_fanout; a net with more (gclk_seq, 11) is split into groups of at most
+#    8 sinks, each behind a buf_2 at its group's centroid;
 #  - no balancing: the gates' own delay is the skew between the trees, and hold is met on the
 #    data paths by the timing repair after this stage (flow/post_cts.tcl).
 # Environment: the flow's (ORFS cts.tcl sources this after loading 3_place.odb).

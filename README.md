@@ -96,7 +96,7 @@ cells, puts standby at 1.5 uA, well above the 400 nA stated at typical.
 
 ## Two commands
 
-    make demo    # builds the logic and co-simulation, then the whole bank writes and reads
+    make demo    # builds the routed sequencer and co-simulation, then the whole bank writes and reads
                  # checkerboard and inverse at the typical corner (signoff sim ... pattern --corner tt)
     make test    # what CI runs (.ci/run): builds everything, prints signoff/pending, and runs
                  # `signoff run` whole on every configuration in signoff/
@@ -165,7 +165,7 @@ the plots only), and the IHP SG13G2 kit under $PDK_ROOT.
 | bench/ | ngspice decks, one a bench; the d_cosim hosts of the sequencer and the pattern host's wiring (pattern_host_io.sp); the sequencer's Icarus benches (seq_tb.sv, seqreset_tb.sv, run by seq.sh) |
 | rtl/ | the sequencer and its clock gate |
 | model/ | the model (gelram.py, bench model), the extracted-column deck it is compared with (share.sp), its curves (plots.py) |
-| flow/ | synthesis script for the transistor netlist (synth.ys); the sequencer through the stock OpenROAD flow (run.sh, config.mk, constraint.sdc, sta.tcl and the flow's hooks) |
+| flow/ | the sequencer through the OpenROAD flow scripts (run.sh, config.mk, constraint.sdc, sta.tcl and the flow's hooks: cts.tcl builds the clock tree, post_cts.tcl repairs timing); `make seq` runs it and turns its routed netlist and SPEF into the netlist the transistor benches simulate (tools/v2spice.py) |
 | layout/ | the drawn folded column: layout/pcells.py writes the kit's PCells (KLayout), layout/column.py places and wires them (gdstk), layout/png.py draws the layout pictures; `make layout` builds build/layout/gelram_column.gds, never committed |
 | tools/ | sizing tables (tools/tables.py writes tools/tables/*.csv), netlist generators, the Verilog-to-SPICE writer, the run-record tables |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |

@@ -170,3 +170,31 @@ three attempts under revision 2 the row stays pending with its best figure, 4.19
   found (file names of the hosts are lower case).
 - signoff's goals read only the specification's figures (spec.ROW), not a bench's own figures:
   the review cases are therefore rows of the project's configuration (signoff/gelram.toml).
+
+## Stage 4 (issue 11): the sequencer as routed
+
+Energy figures are the sequencer's charge a cycle over the energy bench's 80 ns window at tt, from a
+scratch copy of bench/energy.sp in which every cell of the routed netlist has its own VDD source
+(`signoff sim` of the copy at tt, working tree, 2026-12-25; the copy is not kept). "Seq-only" marks
+the same copy with the bank replaced by 10 fF on ROWEN and 5 fF on each BRA line, which gave the
+full deck's per-cell charges to 0.2% (3940 against 3934 fC for the stock flow's netlist) in a third
+of the time.
+
+| # | block | what failed | cause | fix |
+|---|---|---|---|---|
+| S4-1 | flow/ (stock settings) | The routed sequencer drew 3934 fC a cycle (e_seq 4.72 pJ): clock buffers 1178 fC, delay buffers 1296, logic 669, flops 485, clock gates 206, port buffers 99. | TritonCTS built an H-tree of three sg13g2_buf_4 on every clock net however few its sinks (2 to 6 here), added 12 delay buffers on the ungated root to balance it against the gated trees, and a dummy load; ORFS buffered every port (41 buffers). | No port buffers (DONT_BUFFER_PORTS); the tree by hand in PRE_CTS_TCL (flow/cts.tcl): one sg13g2_buf_1 on CLK for its five sinks, each clock gate driving its registers directly (gclk_seq's 11 sinks through two buf_2), TritonCTS told to skip every clock net. |
+| S4-2 | flow/ (CTS options) | CTS_ARGS with -wire_unit 200, -no_insertion_delay, -dont_use_dummy_load and -buf_list sg13g2_buf_2 still gave three buffers on every clock net. | The log kept "Wire segment unit: 18900 dbu (18 um)": the option did not take, and the H-tree builder computes one level before it checks its stop criterion. | The hand-built tree of S4-1 (`bash flow/run.sh`, 4_1_cts.log). |
+| S4-3 | flow/ (hold) | With the lean tree, the hold repair put sg13g2_dlygate4sd3 cells on early, late and the ROWEN pin: 217 of 1568 fC a cycle (stage-3 registers with the F4 REF, margin 0.1 ns, seq-only). | The unbalanced tree clocks the root's flops 0.1 to 0.45 ns before the gated registers at the fast corner, and the port delays count from the register nearest the mean arrival (flow/constraint.sdc), so paths from the root into gated registers and root-driven output pins need delay; the repair puts it on the root flop's own net, where it serves most endpoints and switches at every cycle. | early and late set dont_touch before the repair (flow/post_cts.tcl), so their delays sit on quiet branches (acc_wr, refp's input); margin 0.05 ns: 76 fC a cycle left, the ROWEN and IDLE pins' own delays (full deck). |
+| S4-4 | flow/ (hold margin) | HOLD_SLACK_MARGIN 0.02 ns gave a routed hold slack of -0.0037 ns at the slow corner (`bash flow/run.sh`). | The repair's placement-parasitics estimate was optimistic by more than 0.02 ns on a slow-corner path. | 0.05 ns: 0.179 ns at slow, 0.070 ns at fast. |
+| S4-5 | gelram_seq | A restructured decode (one timer flop for early and late, as entry 23; busy, REFUSED and BRA behind a second gate level; the column registers free of ROWEN; keep attributes on the decode nets; ABC for area) ran 1.94 to 2.57 pJ a cycle against 1.69 to 1.78 for the stage-3 registers with the F4 REF on the same lean flow (seq-only). | Registers two gate delays behind the root that take ROWEN- or t-dependent data got hold delays on t's own net (476 fC in the first try); with those moved, the folded timer's decode still moved more nodes a cycle (logic 654 to 782 fC against 486 to 499). keep wires fix a net's name, not how ABC maps what lies around it. | Not taken: the stage-3 register structure stays, with refp for the F4 REF (scratch runs `bash flow/run.sh` and the seq-only split, working tree, 2026-12-25). |
+| S4-6 | bench/energy.sp (reading) | Every ACT and PRE strobe moves the refusal decode, REFUSED's input and both gates' enables twice (by hand from the split, roughly 100 to 150 fC of the 500 fC of logic a cycle). | The bench holds each strobe until the falling edge after the edge that takes it; in that half cycle the state has moved (ROWEN, early or late), so the held strobe decodes as one to refuse. A host whose strobes fall shortly after the edge gives the same race. | None found without the clock as data; stated here for the next attempt. |
+| S4-7 | tools/v2spice.py | The stage-3 reader rejects the routed netlist: `output [3:0] BRA`, and the tree's dummy load. | Bus ranges in port declarations; clkload0 has no output pin connected (tool notes). | Declarations read as the fixed port list's bits; an open output gets a node of its own; pinless fill cells go on VDD and VSS. |
+
+Tool traps met in stage 4 (not design failures):
+- ORFS sources PRE_CTS_TCL and POST_CTS_TCL inside a procedure: a script's top-level `set` makes a
+  local variable, which its own procedures cannot see with `global` (flow/cts.tcl keeps its one
+  shared value in ::gelram_dbu).
+- insert_buffer appends a number to the names it is given (clkroot becomes clkroot19, clk_root
+  clk_root18), so a later step finds them by master and connection, not by name.
+- TritonCTS's -wire_unit did not change its wire segment unit (S4-2); set_cts_config -skip_nets on
+  every clock net leaves it with nothing to build (CTS-0082, a warning) and the flow goes on.
