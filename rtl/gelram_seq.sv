@@ -76,8 +76,8 @@ module gelram_seq (
 
   // ---- state and timer flops -----------------------------------------------------------
   reg early;   // set by ACT: the next edge is before tRCD/tRAS
-  reg late;    // set by PRE or a REF's auto-PRE: the next edge is before tRP (revision 2: the
-               // LV equalizer needs two cycles at ss, -40 C; design review S3)
+  reg late;    // set by PRE, a REF with a row open, or a REF's auto-PRE: the next edge is before
+               // tRP (revision 2: the LV equalizer needs two cycles at ss, -40 C; design review S3)
   reg ref1;    // REF phase 1 (edge k+1): busy
   reg ref2;    // REF phase 2 (edge k+2): auto-PRE, counter + 1
   reg refp;    // a REF taken with a row open: that row was precharged, and the refresh's own
@@ -110,8 +110,8 @@ module gelram_seq (
   // a refresh activate: a REF taken with no row open, or tRP after one taken with a row open
   wire acc_ref = acc_rfc | (refp & ~late);
 
-  // ROWEN, early and late change in every ACT-PRE cycle: on CLK itself, whose pin load the clock
-  // driver carries, rather than behind a gate whose output would charge it from VDD.
+  // ROWEN, early and late change in every ACT-PRE cycle: on the tree's root (one buffer behind the
+  // CLK pin), not behind a gate, whose own latch would be clocked at every edge too (entry 19).
   always @(posedge CLK or negedge rst_n)
     if (!rst_n) begin
       ROWEN   <= 1'b0;
