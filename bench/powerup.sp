@@ -76,14 +76,17 @@ XSEQ clk rst_n act rd wr pre 0 hi 0 hi 0 0 hi 0 hi 0 hi dr0 dr1 dr2 dr3 dout0 do
 + refused idle bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3 vary 0 gelram_seq_gl
 XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 dw1 dw2 dw3
 + dr0 dr1 dr2 dr3 gelram_bank
-* time steps: at most 4 ns through the 20 us of ramps (tran's tmax) and at most 2 ns from 20 ns
+* time steps: at most 3 ns through the 20 us of ramps (tran's tmax) and at most 2 ns from 20 ns
 * before E0 on, where VTICK's corners fall every 2 ns (it drives only its own resistor), 0.4 ns or
 * more from every other corner. Against a 2 ns tmax with 1 ns ticks (13222 points, 850 s at tt on a
 * shared machine), a 5 ns tmax gave the same figures to 3 or 4 digits at tt (7138 points, 597 s),
 * but stopped the run at sf, VPP first ("timestep too small" at 16.98 us, node lpre_n, as VARY passes
 * ~0.74 V and the sequencer's flops resolve); 4 ns runs there (8064 points, 513 s) and gives the
 * figures of a 2 ns tmax to 4 digits (wl_max_ramp_v 0.6489 against 0.6490 V, i_vpp_ramp_max 1551.1
-* against 1551.2 uA; scratch runs at sf, VPP first, 2026-12-24).
+* against 1551.2 uA; scratch runs at sf, VPP first, 2026-12-24). With the sequencer as routed (stage
+* 4) 4 ns stopped there too ("timestep too small" at 16.99 us, node bra0); 3 ns runs and gives the
+* figures of 2 ns to 4 digits (wl_max_ramp_v 0.6491 against 0.6490 V, i_vpp_ramp_max 1551.2 uA both;
+* 485 s against 577 s; scratch runs at sf, VPP first, 2026-12-25).
 VTICK tick 0 PULSE(0 1 {tc - 20.5n} 2n 2n 0 4n)
 RTICK tick 0 1k
 * KLU for speed; rshunt 1e12 (about 1 pA a node) lets the operating point and the ramps solve the
@@ -100,7 +103,7 @@ RTICK tick 0 1k
 * to E15 + 10 ns (E4 + 230 ns), just past the last REFUSED sample (E15 + 5 ns) and DOUT's (E13 +
 * 15 ns); the last PRE's precharge is not simulated. The steps up to there do not depend on the stop
 * time (tmax is given), so the figures are those of a run to E14 + 80 ns
-tran 1n 20.61u 0 4n
+tran 1n 20.61u 0 3n
 meas tran vd max v(vary)
 meas tran vp max v(vpp)
 let vh = vd/2

@@ -189,6 +189,7 @@ of the time.
 | S4-5 | gelram_seq | A restructured decode (one timer flop for early and late, as entry 23; busy, REFUSED and BRA behind a second gate level; the column registers free of ROWEN; keep attributes on the decode nets; ABC for area) ran 1.94 to 2.57 pJ a cycle against 1.69 to 1.78 for the stage-3 registers with the F4 REF on the same lean flow (seq-only). | Registers two gate delays behind the root that take ROWEN- or t-dependent data got hold delays on t's own net (476 fC in the first try); with those moved, the folded timer's decode still moved more nodes a cycle (logic 654 to 782 fC against 486 to 499). keep wires fix a net's name, not how ABC maps what lies around it. | Not taken: the stage-3 register structure stays, with refp for the F4 REF (scratch runs `bash flow/run.sh` and the seq-only split, working tree, 2026-12-25). |
 | S4-6 | bench/energy.sp (reading) | Every ACT and PRE strobe moves the refusal decode, REFUSED's input and both gates' enables twice (by hand from the split, roughly 100 to 150 fC of the 500 fC of logic a cycle). | The bench holds each strobe until the falling edge after the edge that takes it; in that half cycle the state has moved (ROWEN, early or late), so the held strobe decodes as one to refuse. A host whose strobes fall shortly after the edge gives the same race. | None found without the clock as data; stated here for the next attempt. |
 | S4-7 | tools/v2spice.py | The stage-3 reader rejects the routed netlist: `output [3:0] BRA`, and the tree's dummy load. | Bus ranges in port declarations; clkload0 has no output pin connected (tool notes). | Declarations read as the fixed port list's bits; an open output gets a node of its own; pinless fill cells go on VDD and VSS. |
+| S4-8 | bench/powerup.sp | At sf, VPP first, the run stopped with "timestep too small" at 16.99 us (node bra0) with the routed sequencer and the deck's 4 ns step limit (`signoff sim signoff/gelram.toml powerup --corner sf`, working tree); VARY first ran (441 s). | The stiff point of entries 39, 40 and 47 (VARY near 0.74 V with VPP up, the flops resolving), now in the routed netlist's BRA flops. | 3 ns through the ramps: the run completes with the figures of a 2 ns limit to 4 digits (wl_max_ramp_v 0.6491 against 0.6490 V), 485 s against 577 s (scratch copies, sf, VPP first). |
 
 Tool traps met in stage 4 (not design failures):
 - ORFS sources PRE_CTS_TCL and POST_CTS_TCL inside a procedure: a script's top-level `set` makes a
