@@ -35,7 +35,7 @@ XM3 BLB EQ VBLEQ VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * through an inverter. W 1.0 with the drawn EQB wire (0.26 / 0.28 fF to BL / BLB) leaves 1.6-4.2 mV.
 * Their cost: ~0.18 pJ a cycle with EQB's line and driver (energy, tt: 4.21 to 4.39 pJ with the
 * devices' drawn junctions; Magic's extraction gives each a second, whole-line junction, 4.47 pJ:
-* doc/failures.md, stage 4, row 5), and sensing a little slower (wlsense t_split 8.12 to 8.30 ns at
+* doc/failures.md, entry 55), and sensing a little slower (wlsense t_split 8.12 to 8.30 ns at
 * slow, 9.62 to 9.93 ns at fs, on the extraction).
 XM4 BL EQB BL VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XM5 BLB EQB BLB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1

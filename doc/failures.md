@@ -182,33 +182,33 @@ measures it, the split at EQ's 90% fall and the empty and full cells' signals at
 
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
-| 1 | bench/history.sp (design review F5) | At slow the history bench gave eq_residual 35 mV while signal_hist held 174 mV, which design review F5 took for a measure that does not measure what it says. | Neither was mistimed: timed from each activate's own ROWEN rise, the figures equal the old ones to the last digit (slow: residual 28.6, 34.9, 28.5, 35.0 mV and signal 178.3, 176.7, 174.0, 204.3 mV at activates 2-5; sf: 0.05 mV and 137.2 to 180.1 mV; a scratch copy of the bench at 4f4138d printing both, slow and sf). The split was real: EQ's rise at PRE lifted the pair ~120 mV above VBLEQ, where at slow the W 2 short's Vgs (~0.48 V) leaves it in subthreshold, so ~30 mV of split and ~50 mV of common mode were left when the next ACT came. An empty cell lost only 5-9 mV to it (183.5 mV at the first activate), because the common mode left high raises an empty cell's signal nearly as much as the split lowers it, and the bench reads only empty cells; a full cell with the same history lost 36 mV (397 to 361 mV, study deck, slow). Activate 5 (204 mV) re-reads row 0, whose cell the first activate restored below 0 V (the wordline's falling step); the others read cells that start at 0 V. | The bench prints each activate's figures, checks each ROWEN edge against its command and stops (exit 1) on a failed measure (commit 4f4138d); the residual closed by the compensation (row 4). The bench still reads empty cells only. |
-| 2 | gelram_eq, attempt 1 | Release of the short before the precharge devices, their gates on EQP, a copy of EQ whose fall ctrl delays by ~1 ns, the wordline waiting for EQP low: the step at slow was 74-83 mV with W 0.5 precharge devices and 73-84 mV with W 0.15 (stage 3: 80-86 mV on the same deck); a 3.3 ns stagger with W 1 gave 42-45 mV and SEN 3.4 ns later; at fast 8.5-9.3 mV (study deck, slow and fast). No stagger exists without a line of its own: an RC delay on each column's precharge gates needs ~1 MOhm, a short of higher threshold lets go at most ~0.1 ns earlier, and EQS, the only other line, does not cross the array and falls after the wordline rises. | At slow and -40 C the precharge devices pass VBLEQ with Vgs = VARY/2 = 0.54 V, near their threshold: they drain the short's charge in tens of ns, not in the fraction of a ns that a stagger can take before the wordline. At fast they drain it. (It did cut the residual at slow to 0.07 mV: at PRE the short acts before the precharge devices feed the low line.) | Not taken; attempt 2, the compensation on EQ's complement. |
-| 3 | gelram_eq, attempt 2 | Compensation devices on EQB at the classic count, W 1.25 a line (the short's W 2 / 2 and the precharge device's W 0.5 / 2, L 0.13, drain and source on the line) with 0.3 fF of EQB wire assumed on each line, over-compensated: +16 mV at slow, +25 mV at fast (study deck). | The part of EQ's fall before its 90% point, where the step is measured from, and the charge that leaves through the devices while they still conduct early in that fall, have no counterpart: EQB, an inverter on EQ, rises only once EQ is near VARY/2. | W 1.0: the step within 6 mV at every corner with the assumed wire (study deck); drawn and extracted, 1.6-4.2 mV in pattern at the five corners (the attempt's table below). |
-| 4 | layout/column.py | The first two drawings of EQB coupled unequally to the pair: on Metal1 beside the latch's gate strap (a BLB net across the column) 1.14 fF to BLB against 0.26 fF to BL; on Metal3 with the compensation gates contacted from below, beside that strap, 0.36 against 0.22 fF (`signoff extract signoff/column.toml gelram_column`). | An unequal coupling turns EQB's edge into a split on the pair, an offset in every read: 0.1 fF is ~4 mV on a ~28 fF line. | Gates contacted from the top, EQB on Metal3 between them and the short's strap (moved up 0.5 um), every shape near EQB one of a mirrored pair: 0.26 against 0.28 fF (~0.8 mV); DRC clean, LVS matched, area 1103.2 um2 as before. |
-| 5 | gelram_column, extraction | In the extracted column each compensation device carries as=7.65 pm2 ps=61.3 um on its source besides the 0.34 pm2 of its drain (`signoff extract signoff/column.toml gelram_column`): the whole bit line's n-diffusion a second time, ~9 fF of junction on each line in every bank bench (the model's cbl_ff 39.0 fF at sf against 29.4 at stage 3). | A tool trap, not the circuit: Magic writes a device whose source and drain are one net with no area on one terminal (Magic's issue 237, "Unexpected extraction"), and ext2spice then gives that terminal the node's whole diffusion area. | Not worked around; every figure so far is pessimistic by it. With the two devices' as/ps set by hand to their drawn 0.34 pm2 / 2.68 um in a scratch copy of the extraction: share 247.6 mV at tt and 207.9 at sf (against 239.7 and 196.6), energy 4.39 pJ at tt (against 4.47). Open for the lead: a device that Magic extracts right (for example the source taken to the line through a kit resistor), or a 'tool:' row. |
+| 51 | bench/history.sp (design review F5) | At slow the history bench gave eq_residual 35 mV while signal_hist held 174 mV, which design review F5 took for a measure that does not measure what it says. | Neither was mistimed: timed from each activate's own ROWEN rise, the figures equal the old ones to the last digit (slow: residual 28.6, 34.9, 28.5, 35.0 mV and signal 178.3, 176.7, 174.0, 204.3 mV at activates 2-5; sf: 0.05 mV and 137.2 to 180.1 mV; a scratch copy of the bench at 4f4138d printing both, slow and sf). The split was real: EQ's rise at PRE lifted the pair ~120 mV above VBLEQ, where at slow the W 2 short's Vgs (~0.48 V) leaves it in subthreshold, so ~30 mV of split and ~50 mV of common mode were left when the next ACT came. An empty cell lost only 5-9 mV to it (183.5 mV at the first activate), because the common mode left high raises an empty cell's signal nearly as much as the split lowers it, and the bench reads only empty cells; a full cell with the same history lost 36 mV (397 to 361 mV, study deck, slow). Activate 5 (204 mV) re-reads row 0, whose cell the first activate restored below 0 V (the wordline's falling step); the others read cells that start at 0 V. | The bench prints each activate's figures, checks each ROWEN edge against its command and stops (exit 1) on a failed measure (commit 4f4138d); the residual closed by the compensation (entry 54). The bench still reads empty cells only. |
+| 52 | gelram_eq, attempt 1 | Release of the short before the precharge devices, their gates on EQP, a copy of EQ whose fall ctrl delays by ~1 ns, the wordline waiting for EQP low: the step at slow was 74-83 mV with W 0.5 precharge devices and 73-84 mV with W 0.15 (stage 3: 80-86 mV on the same deck); a 3.3 ns stagger with W 1 gave 42-45 mV and SEN 3.4 ns later; at fast 8.5-9.3 mV (study deck, slow and fast). No stagger exists without a line of its own: an RC delay on each column's precharge gates needs ~1 MOhm, a short of higher threshold lets go at most ~0.1 ns earlier, and EQS, the only other line, does not cross the array and falls after the wordline rises. | At slow and -40 C the precharge devices pass VBLEQ with Vgs = VARY/2 = 0.54 V, near their threshold: they drain the short's charge in tens of ns, not in the fraction of a ns that a stagger can take before the wordline. At fast they drain it. (It did cut the residual at slow to 0.07 mV: at PRE the short acts before the precharge devices feed the low line.) | Not taken; attempt 2, the compensation on EQ's complement. |
+| 53 | gelram_eq, attempt 2 | Compensation devices on EQB at the classic count, W 1.25 a line (the short's W 2 / 2 and the precharge device's W 0.5 / 2, L 0.13, drain and source on the line) with 0.3 fF of EQB wire assumed on each line, over-compensated: +16 mV at slow, +25 mV at fast (study deck). | The part of EQ's fall before its 90% point, where the step is measured from, and the charge that leaves through the devices while they still conduct early in that fall, have no counterpart: EQB, an inverter on EQ, rises only once EQ is near VARY/2. | W 1.0: the step within 6 mV at every corner with the assumed wire (study deck); drawn and extracted, 1.6-4.2 mV in pattern at the five corners (the attempt's table below). |
+| 54 | layout/column.py | The first two drawings of EQB coupled unequally to the pair: on Metal1 beside the latch's gate strap (a BLB net across the column) 1.14 fF to BLB against 0.26 fF to BL; on Metal3 with the compensation gates contacted from below, beside that strap, 0.36 against 0.22 fF (`signoff extract signoff/column.toml gelram_column`). | An unequal coupling turns EQB's edge into a split on the pair, an offset in every read: 0.1 fF is ~4 mV on a ~28 fF line. | Gates contacted from the top, EQB on Metal3 between them and the short's strap (moved up 0.5 um), every shape near EQB one of a mirrored pair: 0.26 against 0.28 fF (~0.8 mV); DRC clean, LVS matched, area 1103.2 um2 as before. |
+| 55 | gelram_column, extraction | In the extracted column each compensation device carries as=7.65 pm2 ps=61.3 um on its source besides the 0.34 pm2 of its drain (`signoff extract signoff/column.toml gelram_column`): the whole bit line's n-diffusion a second time, ~9 fF of junction on each line in every bank bench (the model's cbl_ff 39.0 fF at sf against 29.4 at stage 3). | A tool trap, not the circuit: Magic writes a device whose source and drain are one net with no area on one terminal (Magic's issue 237, "Unexpected extraction"), and ext2spice then gives that terminal the node's whole diffusion area. | Not worked around; every figure so far is pessimistic by it. With the two devices' as/ps set by hand to their drawn 0.34 pm2 / 2.68 um in a scratch copy of the extraction: share 247.6 mV at tt and 207.9 at sf (against 239.7 and 196.6), energy 4.39 pJ at tt (against 4.47). Open for the lead: a device that Magic extracts right (for example the source taken to the line through a kit resistor), or a 'tool:' row. |
 
 The common-mode step at ACT and the residual after the shortest tRP (design review S2, S3, F5),
 project rows cm_step (at most 20 mV, every corner) and eq_residual (at most 1 mV, slow and sf):
 
 | attempt | change | cm_step_mv tt / slow / fast / sf / fs | eq_residual_mv slow / sf | signal_hist_mv, worst | run |
 |---|---|---|---|---|---|
-| - | stage 3: W 2 short, W 0.5 precharge devices, all on EQ | 83.2 / 87.6 / 91.3 / 86.3 / 72.6 | 35.0 / 0.050 | 132.4 (sf) | stage-3 CI run (883ca34); residual per activate in row 1 |
-| 1 | the precharge devices on EQP, EQ's fall delayed ~1 ns (row 2) | - / 74-83 / 8.5-9.3 / - / - | 0.07 / - | - | study deck, slow and fast |
-| 2 | EQB, EQ's complement, and a W 1 compensation device a line on it, drawn (rows 3, 4) | 2.83 / 4.04 / 1.65 / 4.17 / 1.98 | 0.046 / 0.027 | 175.2 (sf) | pattern, history, commit 6505dc0 |
+| - | stage 3: W 2 short, W 0.5 precharge devices, all on EQ | 83.2 / 87.6 / 91.3 / 86.3 / 72.6 | 35.0 / 0.050 | 132.4 (sf) | stage-3 CI run (883ca34); residual per activate in entry 51 |
+| 1 | the precharge devices on EQP, EQ's fall delayed ~1 ns (entry 52) | - / 74-83 / 8.5-9.3 / - / - | 0.07 / - | - | study deck, slow and fast |
+| 2 | EQB, EQ's complement, and a W 1 compensation device a line on it, drawn (entries 53, 54) | 2.83 / 4.04 / 1.65 / 4.17 / 1.98 | 0.046 / 0.027 | 175.2 (sf) | pattern, history, commit 6505dc0 |
 
 What the compensation costs, on commit 6505dc0 against 68ea28e (2026-12-25): energy per cycle at tt
 4.21 to 4.47 pJ (e_vary_pj 2.79 to 3.04, e_vpp_pj 1.43 and e_seq_pj 1.12 unchanged), of which
-~0.08 pJ is row 5's extraction artifact (4.39 pJ without it), against design review P2's ~0.3 pJ;
+~0.08 pJ is entry 55's extraction artifact (4.39 pJ without it), against design review P2's ~0.3 pJ;
 the bench's VBLEQ now delivers 31 fJ a cycle against 0.6 fJ (not counted in e_cycle_pj); standby
 37.4 nA at tt against 37.2; wlsense t_split 8.12 to 8.30 ns at slow and 9.62 to 9.93 ns at fs
-(the devices' channel while EQB is high and row 5's junction on each line); the wordline rises
+(the devices' channel while EQB is high and entry 55's junction on each line); the wordline rises
 0.3-0.7 ns later after ROWEN (pattern eq_lead_ns 1.20-2.44 ns against 0.86-1.78). The signals
 rose: share 196.6 mV at sf against 172.9 (239.7 at tt against 219.0), signal_hist 175.2 mV at sf
 against 132.4, the drawn column alone 177.6 mV at sf against 139.8 (`signoff run -j 3
 signoff/column.toml`: DRC, LVS, the column bench at five corners and the layout fault, SIGNOFF PASS).
 The model (sf and fast): model_signal 5.15% at sf and 0.64% at fast against 7.12% and 3.51%;
-retention 78.9 ms at fast, VARY 1.08 V, against 86.1 ms (its cbl_ff carries row 5's junction).
+retention 78.9 ms at fast, VARY 1.08 V, against 86.1 ms (its cbl_ff carries entry 55's junction).
 The sense amplifier's offset on its drawn column: sigma 5.20 mV over 50 samples at tt against
 4.75 mV (mean 0.80 mV), the compensation devices' own mismatch (offset, tt). Power-up: all ten runs
 met (no row open after reset, the word read right, no command refused; powerup, five corners).
@@ -223,10 +223,10 @@ bench's load, each supply ramped over 10 us, the other after it); all 2026-12-25
 
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
-| - | gelram_wldrv, pulsed first cut (NB W 1) | NB against B's keeper (W 0.15 L 5, gate at VSS) had a current ratio of 6.2x at sf, -40 C, VARY 1.08 V, VPP 3.6 V, drains at 1.8 V (design review R1: 15x), though the shifter figures were met at tt and fs (q_flip 66.3 fC at tt). | B's keeper is always on, with no switch, so it pulls at its full Vgs (6.1 uA), and a W 1 HV NMOS at Vgs = 1.08 V sinks 38 uA. | B's keeper gated at VARY (2.8 uA at that corner) and NB W 1.5: 20.7x; NB W 3 with the gate at VSS cost 4.7 fC a pair more at tt (R1 DC deck, scratch shifter deck). |
-| - | gelram_wldrv, both keepers gated at VARY (57.3 fC at tt) | With VARY up first, the wordline rose to 0.21 V at sf while VPP ramped (the stage-2 driver: 0.019 V). | A's keeper stayed off until VPP passed VARY + \|Vtp\|, so A floated and OP, its gate lagging VPP, lifted the wordline. | A's keeper gated at VSS, at L 8 (3.6 uA at the R1 corner, so NA stays W 2, 21.8x): the wordline stays below 24 mV in both orders at tt, sf and fast, for 58.8 fC at tt (scratch power-up deck). |
-| - | gelram_wldrv | NA's release made fast (I1N W 0.3 L 0.13 instead of W 0.15 L 1) raised hv_vgs_max to 3.81 V at fast (3.66 V with W 0.15 L 1; the stage-2 driver: 3.69 V) for 0.5 fC less at fast and 0.5 fC more at tt. | Entry 18 again: A dips below 0 when NA lets go before B and the output have moved. | I1N kept at W 0.15 L 1 (scratch shifter deck, tt, fs, fast). |
-| - | bench/pattern.sp at sf, with this driver | The run stopped at 3.18634 us with "Timestep too small ... timestep = 2.5e-21: cause unrecorded", twice at the same instant (`signoff sim signoff/gelram.toml pattern --corner sf`, netlist of 642d734); tt, slow, fast and fs ran with every row met. | No circuit stall: row 5 is open in a write, every saved node is still (wordline 3.6001 V, steps grown to the 2 ns limit), and the failed step is a few ulps of 3.2 us, a breakpoint next to the accepted time point (the tool-note trap of XSPICE sources and bridges); a copy of the deck that stops at 3188 ns passed that instant, and itl4 = 100 did not move it (scratch copies of the run folder). The driver change only moved the time steps (stage 3 ran pattern at sf). | Open: a matter of the bench or its host's bridges, outside this part's files; left to the lead. |
+| 56 | gelram_wldrv, pulsed first cut (NB W 1) | NB against B's keeper (W 0.15 L 5, gate at VSS) had a current ratio of 6.2x at sf, -40 C, VARY 1.08 V, VPP 3.6 V, drains at 1.8 V (design review R1: 15x), though the shifter figures were met at tt and fs (q_flip 66.3 fC at tt). | B's keeper is always on, with no switch, so it pulls at its full Vgs (6.1 uA), and a W 1 HV NMOS at Vgs = 1.08 V sinks 38 uA. | B's keeper gated at VARY (2.8 uA at that corner) and NB W 1.5: 20.7x; NB W 3 with the gate at VSS cost 4.7 fC a pair more at tt (R1 DC deck, scratch shifter deck). |
+| 57 | gelram_wldrv, both keepers gated at VARY (57.3 fC at tt) | With VARY up first, the wordline rose to 0.21 V at sf while VPP ramped (the stage-2 driver: 0.019 V). | A's keeper stayed off until VPP passed VARY + \|Vtp\|, so A floated and OP, its gate lagging VPP, lifted the wordline. | A's keeper gated at VSS, at L 8 (3.6 uA at the R1 corner, so NA stays W 2, 21.8x): the wordline stays below 24 mV in both orders at tt, sf and fast, for 58.8 fC at tt (scratch power-up deck). |
+| 58 | gelram_wldrv | NA's release made fast (I1N W 0.3 L 0.13 instead of W 0.15 L 1) raised hv_vgs_max to 3.81 V at fast (3.66 V with W 0.15 L 1; the stage-2 driver: 3.69 V) for 0.5 fC less at fast and 0.5 fC more at tt. | Entry 18 again: A dips below 0 when NA lets go before B and the output have moved. | I1N kept at W 0.15 L 1 (scratch shifter deck, tt, fs, fast). |
+| 59 | bench/pattern.sp at sf, with this driver | The run stopped at 3.18634 us with "Timestep too small ... timestep = 2.5e-21: cause unrecorded", twice at the same instant (`signoff sim signoff/gelram.toml pattern --corner sf`, netlist of 642d734); tt, slow, fast and fs ran with every row met. | No circuit stall: row 5 is open in a write, every saved node is still (wordline 3.6001 V, steps grown to the 2 ns limit), and the failed step is a few ulps of 3.2 us, a breakpoint next to the accepted time point (the tool-note trap of XSPICE sources and bridges); a copy of the deck that stops at 3188 ns passed that instant, and itl4 = 100 did not move it (scratch copies of the run folder). The driver change only moved the time steps (stage 3 ran pattern at sf). | Not a design fix: on the merged tree (this driver with the equalizer's compensation, commit 1fec747) pattern at sf ran with every row met (`signoff sim signoff/gelram.toml pattern --corner sf`, 2026-12-25), so the stop follows the exact time steps of a netlist; the deck is unchanged and a stop in a later run fails that run (it is never read as a pass). |
 
 The goal is met at tt: q_flip 58.8 fC (99.3 before), 50.4 / 69.5 / 67.6 / 52.7 fC at slow / fast /
 sf / fs (79.9 / 128.2 / 109.2 / 87.0 before), every wldrv row met at the five corners (`signoff sim
@@ -254,14 +254,14 @@ of the time.
 
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
-| S4-1 | flow/ (stock settings) | The routed sequencer drew 3934 fC a cycle (e_seq 4.72 pJ): clock buffers 1178 fC, delay buffers 1296, logic 669, flops 485, clock gates 206, port buffers 99. | TritonCTS built an H-tree of three sg13g2_buf_4 on every clock net however few its sinks (2 to 6 here), added 12 delay buffers on the ungated root to balance it against the gated trees, and a dummy load; ORFS buffered every port (41 buffers). | No port buffers (DONT_BUFFER_PORTS); the tree by hand in PRE_CTS_TCL (flow/cts.tcl): one sg13g2_buf_1 on CLK for its five sinks, each clock gate driving its registers directly (gclk_seq's 11 sinks through two buf_2), TritonCTS told to skip every clock net. |
-| S4-2 | flow/ (CTS options) | CTS_ARGS with -wire_unit 200, -no_insertion_delay, -dont_use_dummy_load and -buf_list sg13g2_buf_2 still gave three buffers on every clock net. | The log kept "Wire segment unit: 18900 dbu (18 um)": the option did not take, and the H-tree builder computes one level before it checks its stop criterion. | The hand-built tree of S4-1 (`bash flow/run.sh`, 4_1_cts.log). |
-| S4-3 | flow/ (hold) | With the lean tree, the hold repair put sg13g2_dlygate4sd3 cells on early, late and the ROWEN pin: 217 of 1568 fC a cycle (stage-3 registers with the F4 REF, margin 0.1 ns, seq-only). | The unbalanced tree clocks the root's flops 0.1 to 0.45 ns before the gated registers at the fast corner, and the port delays count from the register nearest the mean arrival (flow/constraint.sdc), so paths from the root into gated registers and root-driven output pins need delay; the repair puts it on the root flop's own net, where it serves most endpoints and switches at every cycle. | early and late set dont_touch before the repair (flow/post_cts.tcl), so their delays sit on quiet branches (acc_wr, refp's input); margin 0.05 ns: 76 fC a cycle left, the ROWEN and IDLE pins' own delays (full deck). |
-| S4-4 | flow/ (hold margin) | HOLD_SLACK_MARGIN 0.02 ns gave a routed hold slack of -0.0037 ns at the slow corner (`bash flow/run.sh`). | The repair's placement-parasitics estimate was optimistic by more than 0.02 ns on a slow-corner path. | 0.05 ns: 0.179 ns at slow, 0.070 ns at fast. |
-| S4-5 | gelram_seq | A restructured decode (one timer flop for early and late, as entry 23; busy, REFUSED and BRA behind a second gate level; the column registers free of ROWEN; keep attributes on the decode nets; ABC for area) ran 1.94 to 2.57 pJ a cycle against 1.69 to 1.78 for the stage-3 registers with the F4 REF on the same lean flow (seq-only). | Registers two gate delays behind the root that take ROWEN- or t-dependent data got hold delays on t's own net (476 fC in the first try); with those moved, the folded timer's decode still moved more nodes a cycle (logic 654 to 782 fC against 486 to 499). keep wires fix a net's name, not how ABC maps what lies around it. | Not taken: the stage-3 register structure stays, with refp for the F4 REF (scratch runs `bash flow/run.sh` and the seq-only split, working tree, 2026-12-25). |
-| S4-6 | bench/energy.sp (reading) | Every ACT and PRE strobe moves the refusal decode, REFUSED's input and both gates' enables twice (by hand from the split, roughly 100 to 150 fC of the 500 fC of logic a cycle). | The bench holds each strobe until the falling edge after the edge that takes it; in that half cycle the state has moved (ROWEN, early or late), so the held strobe decodes as one to refuse. A host whose strobes fall shortly after the edge gives the same race. | None found without the clock as data; stated here for the next attempt. |
-| S4-7 | tools/v2spice.py | The stage-3 reader rejects the routed netlist: `output [3:0] BRA`, and the tree's dummy load. | Bus ranges in port declarations; clkload0 has no output pin connected (tool notes). | Declarations read as the fixed port list's bits; an open output gets a node of its own; pinless fill cells go on VDD and VSS. |
-| S4-8 | bench/powerup.sp | At sf, VPP first, the run stopped with "timestep too small" at 16.99 us (node bra0) with the routed sequencer and the deck's 4 ns step limit (`signoff sim signoff/gelram.toml powerup --corner sf`, working tree); VARY first ran (441 s). | The stiff point of entries 39, 40 and 47 (VARY near 0.74 V with VPP up, the flops resolving), now in the routed netlist's BRA flops. | 3 ns through the ramps: the run completes with the figures of a 2 ns limit to 4 digits (wl_max_ramp_v 0.6491 against 0.6490 V), 485 s against 577 s (scratch copies, sf, VPP first). |
+| 60 | flow/ (stock settings) | The routed sequencer drew 3934 fC a cycle (e_seq 4.72 pJ): clock buffers 1178 fC, delay buffers 1296, logic 669, flops 485, clock gates 206, port buffers 99. | TritonCTS built an H-tree of three sg13g2_buf_4 on every clock net however few its sinks (2 to 6 here), added 12 delay buffers on the ungated root to balance it against the gated trees, and a dummy load; ORFS buffered every port (41 buffers). | No port buffers (DONT_BUFFER_PORTS); the tree by hand in PRE_CTS_TCL (flow/cts.tcl): one sg13g2_buf_1 on CLK for its five sinks, each clock gate driving its registers directly (gclk_seq's 11 sinks through two buf_2), TritonCTS told to skip every clock net. |
+| 61 | flow/ (CTS options) | CTS_ARGS with -wire_unit 200, -no_insertion_delay, -dont_use_dummy_load and -buf_list sg13g2_buf_2 still gave three buffers on every clock net. | The log kept "Wire segment unit: 18900 dbu (18 um)": the option did not take, and the H-tree builder computes one level before it checks its stop criterion. | The hand-built tree of 60 (`bash flow/run.sh`, 4_1_cts.log). |
+| 62 | flow/ (hold) | With the lean tree, the hold repair put sg13g2_dlygate4sd3 cells on early, late and the ROWEN pin: 217 of 1568 fC a cycle (stage-3 registers with the F4 REF, margin 0.1 ns, seq-only). | The unbalanced tree clocks the root's flops 0.1 to 0.45 ns before the gated registers at the fast corner, and the port delays count from the register nearest the mean arrival (flow/constraint.sdc), so paths from the root into gated registers and root-driven output pins need delay; the repair puts it on the root flop's own net, where it serves most endpoints and switches at every cycle. | early and late set dont_touch before the repair (flow/post_cts.tcl), so their delays sit on quiet branches (acc_wr, refp's input); margin 0.05 ns: 76 fC a cycle left, the ROWEN and IDLE pins' own delays (full deck). |
+| 63 | flow/ (hold margin) | HOLD_SLACK_MARGIN 0.02 ns gave a routed hold slack of -0.0037 ns at the slow corner (`bash flow/run.sh`). | The repair's placement-parasitics estimate was optimistic by more than 0.02 ns on a slow-corner path. | 0.05 ns: 0.179 ns at slow, 0.070 ns at fast. |
+| 64 | gelram_seq | A restructured decode (one timer flop for early and late, as entry 23; busy, REFUSED and BRA behind a second gate level; the column registers free of ROWEN; keep attributes on the decode nets; ABC for area) ran 1.94 to 2.57 pJ a cycle against 1.69 to 1.78 for the stage-3 registers with the F4 REF on the same lean flow (seq-only). | Registers two gate delays behind the root that take ROWEN- or t-dependent data got hold delays on t's own net (476 fC in the first try); with those moved, the folded timer's decode still moved more nodes a cycle (logic 654 to 782 fC against 486 to 499). keep wires fix a net's name, not how ABC maps what lies around it. | Not taken: the stage-3 register structure stays, with refp for the F4 REF (scratch runs `bash flow/run.sh` and the seq-only split, working tree, 2026-12-25). |
+| 65 | bench/energy.sp (reading) | Every ACT and PRE strobe moves the refusal decode, REFUSED's input and both gates' enables twice (by hand from the split, roughly 100 to 150 fC of the 500 fC of logic a cycle). | The bench holds each strobe until the falling edge after the edge that takes it; in that half cycle the state has moved (ROWEN, early or late), so the held strobe decodes as one to refuse. A host whose strobes fall shortly after the edge gives the same race. | None found without the clock as data; stated here for the next attempt. |
+| 66 | tools/v2spice.py | The stage-3 reader rejects the routed netlist: `output [3:0] BRA`, and the tree's dummy load. | Bus ranges in port declarations; clkload0 has no output pin connected (tool notes). | Declarations read as the fixed port list's bits; an open output gets a node of its own; pinless fill cells go on VDD and VSS. |
+| 67 | bench/powerup.sp | At sf, VPP first, the run stopped with "timestep too small" at 16.99 us (node bra0) with the routed sequencer and the deck's 4 ns step limit (`signoff sim signoff/gelram.toml powerup --corner sf`, working tree); VARY first ran (441 s). | The stiff point of entries 39, 40 and 47 (VARY near 0.74 V with VPP up, the flops resolving), now in the routed netlist's BRA flops. | 3 ns through the ramps: the run completes with the figures of a 2 ns limit to 4 digits (wl_max_ramp_v 0.6491 against 0.6490 V), 485 s against 577 s (scratch copies, sf, VPP first). |
 
 Tool traps met in stage 4 (not design failures):
 - ORFS sources PRE_CTS_TCL and POST_CTS_TCL inside a procedure: a script's top-level `set` makes a
@@ -269,5 +269,5 @@ Tool traps met in stage 4 (not design failures):
   shared value in ::gelram_dbu).
 - insert_buffer appends a number to the names it is given (clkroot becomes clkroot19, clk_root
   clk_root18), so a later step finds them by master and connection, not by name.
-- TritonCTS's -wire_unit did not change its wire segment unit (S4-2); set_cts_config -skip_nets on
+- TritonCTS's -wire_unit did not change its wire segment unit (61); set_cts_config -skip_nets on
   every clock net leaves it with nothing to build (CTS-0082, a warning) and the flow goes on.

@@ -49,7 +49,7 @@ corner on the extracted column. Other figures name their own run.
 |---|---|---|---|
 | S1 | energy 6.87 pJ at tt, 4.29 pJ of it VPP (wordline, full replica, EQV) | revision 2: EQ on VARY with LV equalizers (gelram_eq, gelram_sadrv), the eqdrv gone; lean wordline driver; ctrl's chains without MOS capacitors; far-end detection (gelram_wldet) instead of a replica; energy bench at tt, reltol 1e-4; breakdown per block and supply in doc/failures.md (revision-2 table) | three attempts under revision 2: 4.89, about 4.25, **4.20 pJ** (VARY 2.78 of which sequencer 1.10, VPP 1.43; `signoff sim signoff/gelram.toml energy --corner tt`, 2026-12-24, before entry 38's ctrl fix; 4.19 pJ in the CI run, VARY 2.77 with the sequencer 1.10, VPP 1.43). Row 5 still missed by 0.20 pJ: pending with its figure |
 | S2 | EQV's 3.3 V fall pulled every pair's common mode 84 mV down before the wordline rose | EQ swings 0 to VARY on LV gates; the short narrowed from W 3 to W 2 um; pattern.cm_step_mv at every corner (the largest move of any pair's common mode from EQ's 90% fall to the wordline's 10%); stage 4 (design review F5, P2): a W 1 compensation device a line on EQB, EQ's complement (gelram_eq, drawn in the column), the wordline's enable waiting for EQB high too; rows cm_step (at most 20 mV) and eqb_first | stage 3: 82.8 mV at tt, 87.7 at slow, 91.3 at fast, 86.3 at sf, 72.7 at fs (CI run); the release of the short before the precharge devices (stage 4, attempt 1) left 74-83 mV at slow. With the compensation: 2.83 mV at tt, 4.04 at slow, 1.65 at fast, 4.17 at sf, 1.98 at fs; EQB high 0.97-1.93 ns before the wordline (pattern, commit 6505dc0, 2026-12-25; doc/failures.md, stage 4). Met |
-| S3 | an LV short leaves a split in subthreshold at ss/sf, -40 C | history bench at every corner: eq_residual_mv before EQ falls after an opposite-polarity activate, signal_hist_mv at SEN, bits_wrong; rows signal_hist, history_wrong, history_read; EQS latch (entry 25); stage 4 (design review F5): each activate timed from its own ROWEN rise and printed, a failed measure stops the run; row eq_residual (at most 1 mV, slow and sf) | stage 3: 35.0 mV at slow (true: EQ's rise left the pair ~120 mV above VBLEQ, where the W 2 short is subthreshold; the empty cells the bench reads lost only 5-9 mV, a full cell 36 mV; doc/failures.md, stage 4, row 1), 0.05 mV elsewhere; signal_hist 132.4 mV at sf. With the compensation of S2: eq_residual 0.031 mV at tt, 0.046 at slow, 0.029 at fast, 0.027 at sf, 0.027 at fs; signal_hist 224.0, 222.3, 196.1, 175.2, 192.9 mV; 0 of 20 bits wrong (history, commit 6505dc0, 2026-12-25). Met |
+| S3 | an LV short leaves a split in subthreshold at ss/sf, -40 C | history bench at every corner: eq_residual_mv before EQ falls after an opposite-polarity activate, signal_hist_mv at SEN, bits_wrong; rows signal_hist, history_wrong, history_read; EQS latch (entry 25); stage 4 (design review F5): each activate timed from its own ROWEN rise and printed, a failed measure stops the run; row eq_residual (at most 1 mV, slow and sf) | stage 3: 35.0 mV at slow (true: EQ's rise left the pair ~120 mV above VBLEQ, where the W 2 short is subthreshold; the empty cells the bench reads lost only 5-9 mV, a full cell 36 mV; doc/failures.md, entry 51), 0.05 mV elsewhere; signal_hist 132.4 mV at sf. With the compensation of S2: eq_residual 0.031 mV at tt, 0.046 at slow, 0.029 at fast, 0.027 at sf, 0.027 at fs; signal_hist 224.0, 222.3, 196.1, 175.2, 192.9 mV; 0 of 20 bits wrong (history, commit 6505dc0, 2026-12-25). Met |
 | S4 | the revision-2 budget did not close: ~4.6 pJ from the three structural changes alone | the breakdown per block and supply (doc/failures.md, revision-2 table); one structural cut taken: far-end detection, because the replica drew 0.18 pC of VPP a cycle (0.61 pJ) and the lean driver's quarter copy ran 0.13 to 0.34 ns fast (entry 34) | see S1: 4.20 pJ; the driver's 60 fC goal is not reached (99.3 fC a flip pair, shifter tt) |
 | S5 | the d_cosim bridges drove the bank's inputs as ideal sources | pattern and wlsense: each host output to the bank passes a kit sg13g2_buf_1 on VARY (bench/pattern_host_io.sp, bench/wlsense.sp); history, powerup, energy and standby drive the bank from the sequencer itself as kit cells (make logic) | every pattern and wlsense row met at every corner with the buffers (CI run); power-up (bench powerup) drives the sequencer's pins from ideal sources, as its RST_N and strobes are held still through the ramps |
 | S6 | EQ could overlap a latch still driving its pair | ctrl's skewed detectors: EQ rises only once SEN is seen below ~0.3 VARY and SEP_N above ~0.7 VARY (entry 26); row eq_after_sen (pattern.eq_after_sen_ns >= 0) at every corner | CI run: eq_after_sen 0.167 ns at tt, 0.389 at slow, 0.071 at fast, 0.317 at sf, 0.158 at fs |
