@@ -262,6 +262,7 @@ of the time.
 | 65 | bench/energy.sp (reading) | Every ACT and PRE strobe moves the refusal decode, REFUSED's input and both gates' enables twice (by hand from the split, roughly 100 to 150 fC of the 500 fC of logic a cycle). | The bench holds each strobe until the falling edge after the edge that takes it; in that half cycle the state has moved (ROWEN, early or late), so the held strobe decodes as one to refuse. A host whose strobes fall shortly after the edge gives the same race. | None found without the clock as data; stated here for the next attempt. |
 | 66 | tools/v2spice.py | The stage-3 reader rejects the routed netlist: `output [3:0] BRA`, and the tree's dummy load. | Bus ranges in port declarations; clkload0 has no output pin connected (tool notes). | Declarations read as the fixed port list's bits; an open output gets a node of its own; pinless fill cells go on VDD and VSS. |
 | 67 | bench/powerup.sp | At sf, VPP first, the run stopped with "timestep too small" at 16.99 us (node bra0) with the routed sequencer and the deck's 4 ns step limit (`signoff sim signoff/gelram.toml powerup --corner sf`, working tree); VARY first ran (441 s). | The stiff point of entries 39, 40 and 47 (VARY near 0.74 V with VPP up, the flops resolving), now in the routed netlist's BRA flops. | 3 ns through the ramps: the run completes with the figures of a 2 ns limit to 4 digits (wl_max_ramp_v 0.6491 against 0.6490 V), 485 s against 577 s (scratch copies, sf, VPP first). |
+| 68 | bench/share.sp | At slow, on the stage-4 tree (equalizer compensation, new wordline driver, routed sequencer; commit ba51524), share gave 92.3 mV against 120 (specification row 2), while the column bench gave 228.9 mV and history 222 mV there; found by the L 2 cell's helper (signal 77.9 mV on that branch). | Not the circuit: at slow the deck's operating point failed (gmin and source stepping), and ngspice's transient fallback started the full cells at 0.606 V instead of their .ic level of VARY, so the 'full' cell read was a cell at VBLEQ + 66 mV (a scratch copy saving the storage nodes, 2026-12-25). | The cells are held at their levels by switches until 1 ns, then let go (an ideal write 4 ns before the activate), and the deck stops (exit 1) if any cell of row 0 is off its level by more than 5 mV at 4.5 ns: slow 238.7 mV, tt 239.7 mV (as before), sf 196.6 mV (as before) (`signoff sim signoff/gelram.toml share --corner slow,tt,sf`, working tree after 2e49d2e, 2026-12-25). |
 
 Tool traps met in stage 4 (not design failures):
 - ORFS sources PRE_CTS_TCL and POST_CTS_TCL inside a procedure: a script's top-level `set` makes a
