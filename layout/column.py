@@ -5,7 +5,7 @@
 # Plan (x across, y up; um). Column 14.88 wide; the pair's axis at XC. Left half mirrored to the right.
 #   array: 8 physical rows on the MIM pitch (6 x 6 um cap_cmim; its Metal5 plate, 7.2 um, is the storage
 #     node, so plates sit 0.24 apart: pitch 7.44). Row k holds WL2k's true cell (left, on BL) and WL2k+1's
-#     anti cell (right, on BLB). Access device (sg13_hv_nmos W 0.3 L 3) vertical under its plate; its gate
+#     anti cell (right, on BLB). Access device (sg13_hv_nmos W 0.3 L 2) vertical under its plate; its gate
 #     contacted by its Metal1 wordline, which runs across over the gate (design review S7). One TopMetal1
 #     sheet (VSS) is every capacitor's top plate. A substrate tie a row on the axis, up to a Metal4 VSS spine.
 #   below, from the array down: eq (short on the axis, precharge devices outside BL/BLB, compensation
@@ -84,14 +84,15 @@ def hline(layer, y0, y1, x0=0.0, x1=W):
 XA = XBL - 0.15                                      # access device Activ left edge (BL over its contacts)
 for k in range(8):
     yk = Y0 + k * PITCH
-    yd = yk + 1.5                                    # device Activ bottom; Activ is 0.3 x 3.68
+    yd = yk + 1.5                                    # device Activ bottom; Activ 0.3 x 2.68, gate yd + 0.34 .. 2.34
     dev("pc_cmim", 0.72, yk + 0.72)                  # MIM 6 x 6; Metal5 plate 0.12 .. 7.32
     dev("pc_acc", XA + 0.3, yd, rot=True)
     cut("v1", XBL, yd + 0.15)                        # bit-line end onto BL
     box("m1", XBL - 0.155, yd - 0.005, XBL + 0.155, yd + 0.305)
-    box("m1", XA - 1.155, yd + 3.375, XA + 0.3, yd + 3.685)   # storage end out to its via stack
-    stack(XA - 1.0, yd + 3.53, 1, 5)
-    for side, ywl in ((0, yk + 2.4), (1, yk + 3.8)):  # WL2k gates the left cell, WL2k+1 the right one
+    box("m1", XA - 1.155, yd + 2.375, XA + 0.3, yd + 2.685)   # storage end out to its via stack
+    stack(XA - 1.0, yd + 2.53, 1, 5)
+    # both Metal1 wordlines over the 2 um gate, centred on it: 0.295 and 0.275 um clear of the ends' pads
+    for side, ywl in ((0, yk + 2.1), (1, yk + 3.3)):  # WL2k gates the left cell, WL2k+1 the right one
         hline("m1", ywl, ywl + 0.3)
         box("poly", XA + 0.48, ywl, XA + 0.675, ywl + 0.3, both=False, right=side)   # tab past Activ
         box("cont", XA + 0.445, ywl + 0.07, XA + 0.605, ywl + 0.23, both=False, right=side)

@@ -6,7 +6,7 @@ import pya
 
 DEVICES = [  # cell name in the GDS, PCell, parameters (strings, as the PCells take them)
     ("pc_cmim", "cmim", {"model": "cap_cmim", "w": "6u", "l": "6u"}),              # cell capacitor
-    ("pc_acc", "nmosHV", {"model": "sg13_hv_nmos", "w": "0.3u", "l": "3u", "ng": "1"}),  # access
+    ("pc_acc", "nmosHV", {"model": "sg13_hv_nmos", "w": "0.3u", "l": "2u", "ng": "1"}),  # access
     ("pc_eqs", "nmos", {"model": "sg13_lv_nmos", "w": "2u", "l": "0.13u", "ng": "1"}),   # eq short
     ("pc_n05", "nmos", {"model": "sg13_lv_nmos", "w": "0.5u", "l": "0.13u", "ng": "1"}), # precharge, colsw
     ("pc_san", "nmos", {"model": "sg13_lv_nmos", "w": "3u", "l": "0.5u", "ng": "1"}),    # latch NMOS
