@@ -286,7 +286,7 @@ devices and 27 ports matched, area 1103.2 um2 as before, the wordline-side fault
 
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
-| C-1 | bench/share.sp at slow (specification row 2) | share at slow gave 77.9 mV against 120 (the full cell; the empty cell 249.2 mV); main gives 92.3 mV the same way (full; empty 230.2 mV), though the stage-3 sign-off run met the row at slow. | Not the cell: at slow the bank's operating point fails (gmin and source stepping), ngspice's transient operating point stands in, and the full cell starts at 0.606 V instead of the deck's .ic of 1.08 V, on both trees (column 0's, saved in a scratch copy of the slow run); the empty one starts at 0 V as set. So the full cell's figure is its kick and a share from 0.61 V; it falls by 14 mV with L 2, whose kick is smaller (51 against 78 mV at fast, model). With each full cell held at VARY by a switch that opens at 1 ns (scratch copy, same branch), slow gives 340.8 mV full and 256.9 mV empty. | Open, for the bench's owner (not this part's file): the deck must start its cells where it says, by an operating point that converges at slow, cells written through the bank, or a check that stops the run when a storage node is off its .ic at t = 0. Where the start is right, slow is met: the drawn column alone 243.0 mV (column), the model's share run 247.6 mV (model, slow). |
+| 69 | bench/share.sp at slow (specification row 2) | share at slow gave 77.9 mV against 120 (the full cell; the empty cell 249.2 mV); main gives 92.3 mV the same way (full; empty 230.2 mV), though the stage-3 sign-off run met the row at slow. | Not the cell: at slow the bank's operating point fails (gmin and source stepping), ngspice's transient operating point stands in, and the full cell starts at 0.606 V instead of the deck's .ic of 1.08 V, on both trees (column 0's, saved in a scratch copy of the slow run); the empty one starts at 0 V as set. So the full cell's figure is its kick and a share from 0.61 V; it falls by 14 mV with L 2, whose kick is smaller (51 against 78 mV at fast, model). With each full cell held at VARY by a switch that opens at 1 ns (scratch copy, same branch), slow gives 340.8 mV full and 256.9 mV empty. | Closed by entry 68 (the same finding from the bench's side): the cells are held at their levels until 1 ns and checked before the activate. Where the start is right, slow is met: the drawn column alone 243.0 mV (column), the model's share run 247.6 mV (model, slow). |
 
 Nothing else failed. Retention (model, every corner, VARY 1.08 V): 54.9 ms at fast (main
 78.9 ms; the drawn cell leaks 0.635 pA at +3 sigma against 0.473), 106.8 ms at fs, 8.08 s at tt;
@@ -300,7 +300,7 @@ of this tree, `make layout`, model at fast with `--at vdd=1.08`) holds 1.18 us: 
 | wordline load charge q_load_fc / q_flip_fc (shifter) | tt, fs | 335.8 / 58.8, 307.8 / 52.7 | 270.3 / 58.6, 247.4 / 52.6 |
 | t_rise_ns / t_fall_ns (shifter) | tt, fs | 0.924 / 1.044, 1.262 / 1.285 | 0.821 / 0.947, 1.116 / 1.176 |
 | signal_mv, smaller polarity (column, drawn column alone) | tt / slow / fast / sf / fs | 226.3 / 228.9 / 195.9 / 177.6 / 192.3 | 241.3 / 243.0 / 206.4 / 199.1 / 201.1 |
-| signal_mv (share) | tt / slow / fast / sf / fs | 239.7 / 92.3 (C-1) / 208.5 / 196.6 / 199.7 | 257.9 / 77.9 (C-1) / 225.2 / 223.7 / 208.2 |
+| signal_mv (share) | tt / slow / fast / sf / fs | 239.7 / 92.3 (entry 69) / 208.5 / 196.6 / 199.7 | 257.9 / 77.9 (entry 69) / 225.2 / 223.7 / 208.2 |
 | signal_hist_mv / eq_residual_mv / bits_wrong (history) | slow, sf | not rerun (175.2 at sf on 6505dc0, equalizer section) | 236.5 / 0.043 / 0, 196.8 / 0.024 / 0 |
 | t_split_ns (wlsense) | slow, fs | 9.21, - | 9.54, 9.91 |
 | t_split_ns at VARY 1.32 V, VPP 3.0 V (wlsense) | slow, fs | 5.87, - | 5.85, 7.65 |
