@@ -85,9 +85,12 @@ XPBL B VARY VPP VPP sg13_hv_pmos w=0.15u l=5u ng=1 m=1
 * A's boost: one device, no series stop (B returns high by itself); W 0.5 sets t_fall at fs,
 * 1.28 ns (W 0.4: 1.36 ns for 0.6 fC less)
 XPAB A B VPP VPP sg13_hv_pmos w=0.5u l=0.6u ng=1 m=1
-* output inverter: a wordline is ~100 fF (16 gates W 0.3 L 3, 37 fF of drawn wire, the detector's
-* gate). OP W 1.6 at ng 4 sets e_rise at fs (1.91 ns); ON W 0.8 (W 1.1 before): t_fall is set by
-* A's rise through PAB (1.28 ns at fs; 1.22 with W 1.1, which drew 4.4 fC more); e_fall 1.04 ns at fs
+* output inverter: a wordline is ~80 fF (16 gates W 0.3 L 2 since stage 4's cell, ~100 fF with L 3;
+* 37 fF of drawn wire, the detector's gate: the load took 270 fC at tt, 336 fC with L 3, shifter).
+* Sized on the L 3 wordline: OP W 1.6 at ng 4 sets e_rise at fs (1.91 ns); ON W 0.8 (W 1.1 before):
+* t_fall is set by A's rise through PAB (1.28 ns at fs; 1.22 with W 1.1, which drew 4.4 fC more);
+* e_fall 1.04 ns at fs. Into the L 2 wordline: t_rise 1.12 ns and t_fall 1.18 ns at fs (shifter,
+* commit e09a5f1, 2026-12-25; doc/failures.md, the cell at L 2 um)
 XOP OUT A VPP VPP sg13_hv_pmos w=1.6u l=0.6u ng=4 m=1
 XON OUT A VSS VSS sg13_hv_nmos w=0.8u l=0.6u ng=4 m=1
 .ends gelram_wldrv
