@@ -312,3 +312,53 @@ VPP), more than the hand estimate of 0.15 pJ, since the wordline's measured load
 The split at slow is 0.33 ns later (likely the stronger device loading the bit line with its cell
 while the latch restores it; not studied further); every wlsense row is met. The smaller kick
 raises every empty-cell signal, by 8.5 to 27 mV (column and share, five corners).
+
+## Energy per cycle under revision 3 (design review E1, P1): attempts
+
+Revision 3 counts the sequencer as the flow routes it (its clock tree, hold cells and every net's
+SPEF capacitance; bench energy, `make seq`), so the stage-3 figure (4.21 pJ on the synthesized
+netlist) is not the baseline: the same bank with the stock flow's routed sequencer gave 7.81 pJ
+(design review E1), and stage 4's equalizer compensation (entries 52-55) adds 0.26 pJ that the row
+must carry. Each attempt is a design change (a combination of levers is one), measured by
+`signoff sim signoff/gelram.toml energy --corner tt` (reltol 1e-4, one ACT-PRE cycle of 80 ns)
+unless the run says otherwise; the per-block charge is from a scratch copy of that run's deck with
+each bank block's supply pin on a source of its own, and the sequencer's per cell from a scratch copy
+with one source per cell (entry 60); the scratch decks are not kept. All 2026-12-25.
+
+| attempt | change | e_cycle_pj | VARY bank / sequencer / VPP (pJ) | run |
+|---|---|---|---|---|
+| - | stage-3 bank and equalizer compensation, stock flow's routed sequencer (design review E1: 7.81 pJ without the compensation) | about 8.1 | | estimate from E1 and entry 55's 0.26 pJ |
+| R3-1 | the flow made lean for a sequencer inside a macro (no port buffers, one buf_1 root and each gate driving its registers, no balancing, hold on quiet branches, 60% utilization; entries 60-63) and the wordline driver at 58.8 fC a flip pair (entries 56-58), with the equalizer compensation | 4.899 | 1.914 / 1.686 / 1.293 | energy bench, merged tree ba51524 |
+| R3-2 | the sequencer's own logic: the decode restructured (one timer flop, a second gate level, keep attributes; entry 64) and, separately, early and late read from one flop (ROWEN against its value one edge before, rowen_d) | not taken: the sequencer 1.94-2.57 pJ and 1.93 pJ against 1.69 pJ (about 5.1-5.8 pJ a cycle) | - / 1.93 / - | seq-only scratch deck (entry 60) on each variant's own flow run: the decode toggled more than the flop saved (rowen_d: flops 474 to 363 fC, logic 500 to 746 fC, hold cells 76 to 131 fC) |
+| R3-3 | the cell's access device at L 2 um (doc/failures.md, the cell at L 2 um): 65.5 fC less wordline load a cycle | **4.687** | 1.912 / 1.686 / 1.090 | energy bench, commit 9c0c2a6 |
+
+Charge per cycle by block (fC; scratch split decks of the R3-1 and R3-3 runs, and of stage 3's
+main at 68ea28e for comparison):
+
+| block | supply | stage 3 (68ea28e) | R3-1 | R3-3 |
+|---|---|---|---|---|
+| ctrl (EQ and, from stage 4, EQB lines with their drivers) | VARY | 614.1 | 762.0 | 759.8 |
+| SAN/SAP drivers (bit lines to the rails, restore) | VARY | 700.9 | 760.6 | 759.1 |
+| row decoder | VARY | 43.6 | 40.7 | 40.7 |
+| wordline drivers' input stages | VARY | 26.3 | 36.4 | 33.2 |
+| io | VARY | 0.45 | 0.40 | 0.41 |
+| sequencer (stage 3: synthesized, no tree or wire) | VARY | 936.6 | 1404.9 | 1404.6 |
+| wordline, its driver and the detector | VPP | 432.4 | 391.9 | 330.2 |
+
+The sequencer as routed, per cell group at R3-1 and R3-3 (entry 60's split): logic 500 fC, flops
+474 (late 129, ROWEN 123, early 113, BRA 4 x 16, REFUSED 43), the clock root buffer 184, clock gates
+171, the ROWEN and IDLE pins' hold cells 76.
+
+Why the row is still missed (4.69 pJ against 4 pJ) and what is left, after three attempts under
+revision 3: the sequencer is 1.69 pJ of it. Its always-clocked domain (the root buffer, ROWEN, early,
+late and two clock gates) costs about 0.64 pC a cycle at four edges, and the kit's smallest flop
+alone draws 19 fC a clock cycle with its data still (scratch deck of one cell, tt); the decode moves
+about 0.5 pC, of which 0.1-0.15 pC because a strobe held past the edge that takes it decodes as one to
+refuse (entry 65); BRA is reloaded with every ACT (about 85 fC); the ROWEN and IDLE pins' hold cells
+(76 fC) come from port budgets timed against the tree even for the bank's inputs, which no clock
+captures (a constraint question, not changed here). The bank's share is 3.00 pJ: ctrl 0.91 pJ (EQ and
+EQB), SAN/SAP 0.91 pJ (the signal itself and SAP's wells), the wordline 1.09 pJ; the equalizer
+compensation costs 0.26 pJ of it, 0.08 pJ of which is Magic's phantom junction (entry 55). Left as
+candidates: an always-on timer with fewer clocked elements than three kit flops and two gates,
+stepwise wordline charging (at most ~0.18 pJ gross, design review P3, with its detector and power-up
+conditions), and the compensation device drawn so that Magic extracts its true junction.
