@@ -69,10 +69,22 @@ One command a rising CLK edge (edge k). Cycles are CLK periods of 20 ns at 50 MH
 | WR w | DIN written into word w of the open row | column released | PRE from k+2 (tWR = 1 after the release edge) |
 | PRE | the row closes (wordline falls first, then the latches release and EQ equalizes) | | ACT or REF from k+2 (tRP = 2) |
 | REF | the refresh counter's row opens | (busy) | auto-precharge at k+2, counter + 1; ACT or REF from k+4 |
+| REF, a row open | the open row closes (as a PRE) | (busy) | the counter's row opens at k+2 (tRP), auto-precharge at k+4, counter + 1; ACT or REF from k+6 |
 
 REFUSED pulses, and nothing changes, for: any command while a sequence runs (the edge after a RD or
-WR, the REF's edges), ACT or REF with a row open, RD, WR or PRE with none open, any command before
-its tRCD, tRAS, tWR or tRP, and two or more strobes at one edge. Refresh: 16 REFs walk all rows;
+WR, the REF's edges), ACT with a row open, RD, WR or PRE with none open, any command before its
+tRCD, tRAS, tWR or tRP (a REF with a row open before that row's tRAS), and two or more strobes at
+one edge.
+
+**tRAS(max): none; a REF closes an open row** (design review F4). A REF issued while a row is open,
+at or after that row's tRAS (when a PRE would be taken), is accepted without REFUSED: at its edge k
+the open row is precharged; at k+2 (tRP) the refresh counter's row is activated; it is precharged at
+k+4 and the counter advances; IDLE stays low until the first command can be taken at k+6. The host's
+row stays closed: an RD, WR or PRE after the REF is refused (no row open), and the host activates it
+again if it needs it. So the bank places no bound on how long a row stays open, with CLK running or
+stopped, as long as the host issues a REF every 0.5 ms; the refresh walk never stops for an open row.
+(The architecture's protocol table refuses "ACT or REF with a row open"; this answer to F4 differs
+from it for REF, and stands on signoff/pending as architecture-F4 for the specification's owner.) Refresh: 16 REFs walk all rows;
 issue one every 0.5 ms (all 16 rows every 8 ms). Reset closes everything (no row open, LPRE_N low,
 refresh counter 0); IDLE is low while RST_N is low and through the two edges of the release, and
 the first command is taken at the first edge with IDLE high (the third after RST_N rises). An open

@@ -330,7 +330,7 @@ with one source per cell (entry 60); the scratch decks are not kept. All 2026-12
 | - | stage-3 bank and equalizer compensation, stock flow's routed sequencer (design review E1: 7.81 pJ without the compensation) | about 8.1 | | estimate from E1 and entry 55's 0.26 pJ |
 | R3-1 | the flow made lean for a sequencer inside a macro (no port buffers, one buf_1 root and each gate driving its registers, no balancing, hold on quiet branches, 60% utilization; entries 60-63) and the wordline driver at 58.8 fC a flip pair (entries 56-58), with the equalizer compensation | 4.899 | 1.914 / 1.686 / 1.293 | energy bench, merged tree ba51524 |
 | R3-2 | the sequencer's own logic: the decode restructured (one timer flop, a second gate level, keep attributes; entry 64) and, separately, early and late read from one flop (ROWEN against its value one edge before, rowen_d) | not taken: the sequencer 1.94-2.57 pJ and 1.93 pJ against 1.69 pJ (about 5.1-5.8 pJ a cycle) | - / 1.93 / - | seq-only scratch deck (entry 60) on each variant's own flow run: the decode toggled more than the flop saved (rowen_d: flops 474 to 363 fC, logic 500 to 746 fC, hold cells 76 to 131 fC) |
-| R3-3 | the cell's access device at L 2 um (doc/failures.md, the cell at L 2 um): 65.5 fC less wordline load a cycle | **4.687** | 1.912 / 1.686 / 1.090 | energy bench, commit 9c0c2a6 |
+| R3-3 | the cell's access device at L 2 um (doc/failures.md, the cell at L 2 um): 65.5 fC less wordline load a cycle | **4.687** | 1.912 / 1.686 / 1.090 | energy bench, commit 0b64ed4 (the same 4.687 pJ on the cell branch, e09a5f1) |
 
 Charge per cycle by block (fC; scratch split decks of the R3-1 and R3-3 runs, and of stage 3's
 main at 68ea28e for comparison):
