@@ -15,10 +15,9 @@
 // Compiled with GATES defined it runs the routed netlist and prints its figures with _gates.
 //
 // Readings where the architecture's text is not explicit (those documented in the RTL header):
-//  - tRP is 2 edges. The protocol table says "ACT from k+tRP (1)", but revision 2 allows "tRP 2
-//    cycles if one is not enough" for the LV equalizer (design review S3), and the revision-2 bank
-//    was built and measured with 2 (failures list, R2-1). ACT or REF at k+1 after a PRE, and at
-//    k+3 after a REF (its auto-PRE is at k+2), is refused.
+//  - tRP is 2 edges, as the protocol table now says ("ACT from k+tRP (2 cycles since revision
+//    2)"; it said 1 when this bench was written). ACT or REF at k+1 after a PRE, and at k+3 after a
+//    REF (its auto-PRE is at k+2), is refused.
 //  - IDLE counts a precharge's tRP as part of a sequence, as a REF is "busy until k+tRAS+tRP".
 //  - Synchronous release takes two CLK edges (a two-flop synchroniser): strobes at those two edges
 //    are ignored, neither accepted nor refused.
