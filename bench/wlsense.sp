@@ -61,6 +61,29 @@ XB vary vpp 0 vbleq bra0 bra1 bra2 bra3 rowen csl0 csl1 csl2 csl3 lpre_n we dw0 
 + v(xb.xcol2.xc5_sn)={vdd} v(xb.xcol3.xc5_sn)=0 v(xb.xcol4.xc5_sn)={vdd} v(xb.xcol5.xc5_sn)=0 v(xb.xcol6.xc5_sn)={vdd}
 + v(xb.xcol7.xc5_sn)=0 v(xb.xcol8.xc5_sn)={vdd} v(xb.xcol9.xc5_sn)=0 v(xb.xcol10.xc5_sn)={vdd} v(xb.xcol11.xc5_sn)=0
 + v(xb.xcol12.xc5_sn)={vdd} v(xb.xcol13.xc5_sn)=0 v(xb.xcol14.xc5_sn)={vdd} v(xb.xcol15.xc5_sn)=0
+* Row 5's cells are also held at their levels by switches until 1 ns, then let go (an ideal write
+* long before the ACT at 150 ns): at slow the operating point did not converge and ngspice's
+* transient fallback stands in, which need not start the cells at their .ic levels (as in the share
+* bench, doc/failures.md, entry 68). A start check below stops the run if any cell of row 5 is off
+* its level by more than 5 mV at 140 ns.
+VHOLD hold 0 PWL(0 1 1n 1 1.1n 0)
+.model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e16
+SH0 xb.xcol0.xc5_sn vary hold 0 swhold
+SH1 xb.xcol1.xc5_sn 0 hold 0 swhold
+SH2 xb.xcol2.xc5_sn vary hold 0 swhold
+SH3 xb.xcol3.xc5_sn 0 hold 0 swhold
+SH4 xb.xcol4.xc5_sn vary hold 0 swhold
+SH5 xb.xcol5.xc5_sn 0 hold 0 swhold
+SH6 xb.xcol6.xc5_sn vary hold 0 swhold
+SH7 xb.xcol7.xc5_sn 0 hold 0 swhold
+SH8 xb.xcol8.xc5_sn vary hold 0 swhold
+SH9 xb.xcol9.xc5_sn 0 hold 0 swhold
+SH10 xb.xcol10.xc5_sn vary hold 0 swhold
+SH11 xb.xcol11.xc5_sn 0 hold 0 swhold
+SH12 xb.xcol12.xc5_sn vary hold 0 swhold
+SH13 xb.xcol13.xc5_sn 0 hold 0 swhold
+SH14 xb.xcol14.xc5_sn vary hold 0 swhold
+SH15 xb.xcol15.xc5_sn 0 hold 0 swhold
 * KLU for speed on ~1100 devices. rshunt 1e12 (about 1 pA a node, 0.1 mV on a cell over a run)
 * lets the operating point solve the isolated storage nodes at 85 C, where 1e14 did not.
 .options method=gear reltol=1e-4 klu rshunt=1e12
@@ -77,6 +100,20 @@ meas tran vp avg v(vpp) from=0 to=1n
 let vh = vd/2
 let vwh = vp/2
 let vs9 = 0.9*vd
+* start check: at 140 ns (before the ACT edge at 150 ns) every cell of row 5 within 5 mV of its
+* checkerboard level (VARY for even columns, 0 V for odd ones), or the run stops
+let start_err = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran vsn find v(xb.xcol{$c}.xc5_sn) at=140n
+  let want = vd * (1 - ($c - 2*floor($c/2)))
+  if abs(vsn - want) > start_err
+    let start_err = abs(vsn - want)
+  end
+end
+if start_err > 5m
+  echo "wlsense: a cell of row 5 is $&start_err V off its level before the activate"
+  quit 1
+end
 * the ACT edge: the first rising CLK edge while the ACT strobe is high (150 ns)
 meas tran t_act when v(clk)=$&vh rise=8
 meas tran t_wl when v(xb.wl5)=$&vwh rise=1

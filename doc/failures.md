@@ -263,6 +263,7 @@ of the time.
 | 66 | tools/v2spice.py | The stage-3 reader rejects the routed netlist: `output [3:0] BRA`, and the tree's dummy load. | Bus ranges in port declarations; clkload0 has no output pin connected (tool notes). | Declarations read as the fixed port list's bits; an open output gets a node of its own; pinless fill cells go on VDD and VSS. |
 | 67 | bench/powerup.sp | At sf, VPP first, the run stopped with "timestep too small" at 16.99 us (node bra0) with the routed sequencer and the deck's 4 ns step limit (`signoff sim signoff/gelram.toml powerup --corner sf`, working tree); VARY first ran (441 s). | The stiff point of entries 39, 40 and 47 (VARY near 0.74 V with VPP up, the flops resolving), now in the routed netlist's BRA flops. | 3 ns through the ramps: the run completes with the figures of a 2 ns limit to 4 digits (wl_max_ramp_v 0.6491 against 0.6490 V), 485 s against 577 s (scratch copies, sf, VPP first). |
 | 68 | bench/share.sp | At slow, on the stage-4 tree (equalizer compensation, new wordline driver, routed sequencer; commit ba51524), share gave 92.3 mV against 120 (specification row 2), while the column bench gave 228.9 mV and history 222 mV there; found by the L 2 cell's helper (signal 77.9 mV on that branch). | Not the circuit: at slow the deck's operating point failed (gmin and source stepping), and ngspice's transient fallback started the full cells at 0.606 V instead of their .ic level of VARY, so the 'full' cell read was a cell at VBLEQ + 66 mV (a scratch copy saving the storage nodes, 2026-12-25). | The cells are held at their levels by switches until 1 ns, then let go (an ideal write 4 ns before the activate), and the deck stops (exit 1) if any cell of row 0 is off its level by more than 5 mV at 4.5 ns: slow 238.7 mV, tt 239.7 mV (as before), sf 196.6 mV (as before) (`signoff sim signoff/gelram.toml share --corner slow,tt,sf`, working tree after 2e49d2e, 2026-12-25). |
+| 70 | bench/wlsense.sp | The stage-4 CI run (clean clone of 6c6dce0, 2026-12-25) noted that wlsense at slow, like share there, reached its operating point only by ngspice's transient fallback; it gave t_split 9.54 ns at slow (specification row 4's corner) against 8.30 ns on the equalizer's branch. | The same trap as entry 68: with the fallback the row-5 cells need not start at their .ic levels, so the activate shared from cells that were not full, and the latch split later. | Row 5's cells held at their levels by switches until 1 ns and a start check at 140 ns that stops the run if any is more than 5 mV off: t_split at slow 8.28 ns, every other corner and the VARY 1.32 V runs to the same digits as before (`signoff sim signoff/gelram.toml wlsense`, all seven runs, working tree after 6c6dce0, 2026-12-25). |
 
 Tool traps met in stage 4 (not design failures):
 - ORFS sources PRE_CTS_TCL and POST_CTS_TCL inside a procedure: a script's top-level `set` makes a
