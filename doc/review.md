@@ -54,3 +54,9 @@ corner on the extracted column. Other figures name their own run.
 | S5 | the d_cosim bridges drove the bank's inputs as ideal sources | pattern and wlsense: each host output to the bank passes a kit sg13g2_buf_1 on VARY (bench/pattern_host_io.sp, bench/wlsense.sp); history, powerup, energy and standby drive the bank from the sequencer itself as kit cells (make logic) | every pattern and wlsense row met at every corner with the buffers (CI run); power-up (bench powerup) drives the sequencer's pins from ideal sources, as its RST_N and strobes are held still through the ramps |
 | S6 | EQ could overlap a latch still driving its pair | ctrl's skewed detectors: EQ rises only once SEN is seen below ~0.3 VARY and SEP_N above ~0.7 VARY (entry 26); row eq_after_sen (pattern.eq_after_sen_ns >= 0) at every corner | CI run: eq_after_sen 0.167 ns at tt, 0.389 at slow, 0.071 at fast, 0.317 at sf, 0.158 at fs |
 | S7 | a poly wordline lags at its far end, which a C-only extraction hides | wordlines in Metal1 over their gates (layout/column.py); the bank sees each wordline at its far end (gelram_wldet), so SEN cannot fire on a wordline that lags | the wordline seen up at 1.28 to 1.52 V, 0.08 to 0.22 ns before its 50% point (scratch deck, five corners); rows t_split and sen_after_wl at every corner, and at VARY 1.32 V with VPP 3.0 V at slow and fs (CI run: t_split 6.98 to 9.62 ns at the five corners; sen_after_wl 3.33 to 5.03 ns; at VARY 1.32 V with VPP 3.0 V: t_split 5.73 ns at slow and 7.42 ns at fs, sen_after_wl 2.64 and 3.78 ns, EQ low 1.04 and 1.03 ns before the wordline's 10%) |
+
+## Documents (issue 21)
+
+| # | finding | where it is shown | result |
+|---|---|---|---|
+| D1 | README and datasheet kept stage-3 figures through stage 4 (retention 86.1 ms, standby without its stopped-CLK condition, power-up order) | doc/failures.md, entry 71 | restated from the sign-off run of 678f2be |
