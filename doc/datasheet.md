@@ -87,12 +87,11 @@ the open row is precharged; at k+2 (tRP) the refresh counter's row is activated;
 k+4 and the counter advances; IDLE stays low until the first command can be taken at k+6. The host's
 row stays closed: an RD, WR or PRE after the REF is refused (no row open), and the host activates it
 again if it needs it. So the bank places no bound on how long a row stays open, with CLK running or
-stopped, as long as the host issues a REF every 0.5 ms; the refresh walk never stops for an open row.
-Refresh: 16 REFs walk all rows;
-issue one every 0.5 ms (all 16 rows every 8 ms). Reset closes everything (no row open, LPRE_N low,
-refresh counter 0); IDLE is low while RST_N is low and through the two edges of the release, and
-the first command is taken at the first edge with IDLE high (the third after RST_N rises). An open
-row may stay open with CLK stopped.
+stopped, as long as the host issues a REF every 0.5 ms; the refresh walk never stops for an open
+row. Refresh: 16 REFs walk all rows; issue one every 0.5 ms (all 16 rows every 8 ms). Reset closes
+everything (no row open, LPRE_N low, refresh counter 0); IDLE is low while RST_N is low and through
+the two edges of the release, and the first command is taken at the first edge with IDLE high (the
+third after RST_N rises). An open row may stay open with CLK stopped.
 
 Checked by the sequencer's bench (bench/seq_tb.sv, on the RTL and on the routed netlist) against
 its own reference model of these rules, every output compared after each edge, before the next and
@@ -144,7 +143,7 @@ Bench standby, in the sign-off run of this revision at tt, the specification's c
 column, sequencer as routed). The bench stops CLK between REFs, and the figure holds only so: with
 CLK running, the sequencer's always-clocked cells (the clock root buffer, ROWEN, early, late and two
 clock gates) take about 0.64 pC a cycle of four edges (doc/failures.md, the revision-3 analysis of
-energy), about 8 uA with CLK running at 50 MHz, twenty times the 400 nA.
+energy), about 8 uA at 50 MHz, twenty times the 400 nA.
 
 | corner | tt, 27 C |
 |---|---|

@@ -368,4 +368,4 @@ conditions), and the compensation device drawn so that Magic extracts its true j
 
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
-| 71 | README, datasheet | Through stage 4 both kept the stage-3 figures and words: the access device at L 3 um and 86.1 ms of retention at fast, VARY 1.08 V, 85 C (the L 2 cell holds 54.9 ms, model; a transistor-level check reported in issue 21, 128 mismatch-drawn extracted cells, gave 58.0 ms), 0.47 pA of +3-sigma leakage for 0.635 pA, the planted thin-oxide cell's 2.1 us for 1.18 us; standby 37.2 nA and its corner table on the synthesized sequencer, with no word that the figure needs CLK stopped while IDLE is high (the always-clocked cells take about 0.64 pC a cycle, revision-3 analysis above); energy 4.21 pJ "without the clock tree"; "bring VARY up first" on the stage-3 driver's 1.55 mA and 1.14 V with VPP first (the stage-4 driver: below 28 mV, entry 57 and its section); the common-mode step listed open as review-S2, and the protocol's difference from the architecture as architecture-F4 on signoff/pending after the architecture took the REF with a row open. A user choosing a refresh interval between 55 and 86 ms from the datasheet would lose bits at 85 C. | Each stage-4 merge wrote its figures into these notes and signoff/pending; the README and datasheet named the stage-3 sign-off run and were not restated from a run of the merged tree. | Both restated from the sign-off run of the current tree (`bash .ci/run`, clean clone of 678f2be, 2026-12-26, doc/runs/2026-12-26-stage4-signoff.md): the standby condition in row 6, the datasheet's standby row, its table's heading and the CLK pin; standby at the other corners withdrawn, as signoff runs it at tt only; power-up restated in both orders with its 10 us ramps and no advice on the order; architecture-F4 removed from signoff/pending. |
+| 71 | README, datasheet | Through stage 4 both kept the stage-3 figures and words: the access device at L 3 um and 86.1 ms of retention at fast, VARY 1.08 V, 85 C (the L 2 cell holds 54.9 ms, model; a transistor-level check reported in issue 21, 128 mismatch-drawn extracted cells, gave 58.0 ms), 0.47 pA of +3-sigma leakage for 0.635 pA, the planted thin-oxide cell's 2.1 us for 1.18 us; standby 37.2 nA and its corner table on the synthesized sequencer, with no word that the figure needs CLK stopped while IDLE is high (the always-clocked cells take about 0.64 pC a cycle, revision-3 analysis above); energy 4.21 pJ "without the clock tree"; "bring VARY up first" on the stage-3 driver's 1.55 mA and 1.14 V with VPP first (the current tree in the sign-off run of 678f2be: below 0.034 V and 0.16 uA); the common-mode step listed open as review-S2, and the protocol's difference from the architecture as architecture-F4 on signoff/pending after the architecture took the REF with a row open. A user choosing a refresh interval between 55 and 86 ms from the datasheet would lose bits at 85 C. | Each stage-4 merge wrote its figures into these notes and signoff/pending; the README and datasheet named the stage-3 sign-off run and were not restated from a run of the merged tree. | Both restated from the sign-off run of the current tree (`bash .ci/run`, clean clone of 678f2be, 2026-12-26, doc/runs/2026-12-26-stage4-signoff.md): the standby condition in row 6, the datasheet's standby row, its table's heading and the CLK pin; standby at the other corners withdrawn, as signoff runs it at tt only; power-up restated in both orders with its 10 us ramps and no advice on the order; architecture-F4 removed from signoff/pending. |
